@@ -23,7 +23,7 @@ set num_threads=1
 * started value
 op
 let iref = i(vst)
-let on_ok = iref > 1e-6
+let on_ok = iref gt 1e-6
 if on_ok = 0
   echo "startup reference operating point is not on"
   let iref = 1e-6

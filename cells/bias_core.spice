@@ -27,29 +27,23 @@ xmob ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=
 xmod ibd vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmol ibl vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* mid-rail divider, 4.5 uA at 1.8 V
-xrd1 vdd vdiv vss sky130_fd_pr__res_high_po w=1 l=615
-xrd2 vdiv vss vss sky130_fd_pr__res_high_po w=1 l=615
-* second half of the filter, 100 kohm and 36 pF put the pole near 45 Hz
-xrf vdiv vmidr vss sky130_fd_pr__res_high_po w=1 l=307
-xcf1 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf2 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf3 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf4 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf5 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf6 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf7 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf8 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf9 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf10 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf11 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf12 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf13 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf14 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf15 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf16 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf17 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf18 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf19 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf20 vmidr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* mid-rail divider
+* 6.6 mohm each keeps the thevenin resistance high for the filter at 0.12 uA
+xrd1 vdd vmidr vss sky130_fd_pr__res_high_po w=0.5 l=9850
+xrd2 vmidr vss vss sky130_fd_pr__res_high_po w=0.5 l=9850
+
+* filter capacitor, 100 pF of gate puts the pole near 480 Hz
+* mos gate rather than mim because the area is five times smaller and the node sits above vt
+xcf1 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf2 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf3 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf4 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf5 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf6 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf7 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf8 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf9 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf10 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf11 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf12 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 .ends bias_core

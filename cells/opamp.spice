@@ -21,6 +21,6 @@ xm6 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58
 xm7 out nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * miller compensation with nulling resistor
-xrz o1 cz vss sky130_fd_pr__res_high_po w=1 l=30
+xrz o1 cz vss sky130_fd_pr__res_high_po w=1 l=45
 xcc cz out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 .ends opamp

@@ -1,0 +1,75 @@
+tia loop gain and phase margin
+.include cells/bias.spice
+.include cells/bpf.spice
+
+vdd vdd 0 {vdd}
+
+* bias, spare outputs into followers
+xb vdd 0 vmid vmid ibt ibb ibd ibl bias
+xod vmid od od ibd vdd 0 opamp
+xol vmid ol ol ibl vdd 0 opamp
+
+* photodiode and wire estimate
+iin iin 0 dc 0
+cpd iin 0 20p
+cw iin 0 1p
+
+xt iin vt fb vmid ibt vdd 0 tia_core
+xf vt vb vb vmid ibb vdd 0 bpf
+
+* tian probe, op-amp output on the vt side
+vprobe vt fb dc 0 ac 1
+iprobe 0 vt dc 0 ac 0
+
+.control
+set num_threads=1
+
+* operating point
+op
+let op_ok = 1
+if abs(v(vmid) - v(vdd)/2) > 0.05
+  let op_ok = 0
+end
+if abs(v(vt) - v(vmid)) > 0.02
+  let op_ok = 0
+end
+if op_ok = 0
+  echo "operating point not settled"
+end
+set opv = $&op_ok
+
+* voltage injection
+ac dec 50 100 1g
+let v1 = v(vt)
+let i1 = i(vprobe)
+
+* current injection
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 50 100 1g
+let v2 = v(vt)
+let i2 = i(vprobe)
+
+let t = 1/(1/(2*(ac1.i1*v2 - ac1.v1*i2) + ac1.v1 + i2) - 1)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+
+* failed measures keep these values
+let fc = 0
+let phc = -1e6
+let lg20 = -1e6
+meas ac fc when tdb=0 fall=1
+meas ac phc find tph when tdb=0 fall=1
+meas ac lg20 find tdb at=20e3
+
+let pm_deg = 180 + phc
+let fc_mhz = fc/1e6
+let lg20_db = lg20
+if $opv = 0
+  let pm_deg = -1e6
+  let fc_mhz = 0
+  let lg20_db = -1e6
+end
+print pm_deg fc_mhz lg20_db
+.endc
+.end

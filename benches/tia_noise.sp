@@ -1,0 +1,74 @@
+tia input-referred noise
+.include cells/bias.spice
+.include cells/bpf.spice
+
+vdd vdd 0 {vdd}
+
+* bias, spare outputs into followers
+xb vdd 0 vmid vmid ibt ibb ibd ibl bias
+xod vmid od od ibd vdd 0 opamp
+xol vmid ol ol ibl vdd 0 opamp
+
+* photodiode and wire estimate
+iin iin 0 dc 0 ac 1
+cpd iin 0 20p
+cw iin 0 1p
+
+xt iin vt vt vmid ibt vdd 0 tia_core
+xf vt vb vb vmid ibb vdd 0 bpf
+
+.control
+set num_threads=1
+
+* operating point
+op
+let op_ok = 1
+if abs(v(vmid) - v(vdd)/2) > 0.05
+  let op_ok = 0
+end
+if abs(v(vt) - v(vmid)) > 0.02
+  let op_ok = 0
+end
+if op_ok = 0
+  echo "operating point not settled"
+end
+set opv = $&op_ok
+
+* band-pass output against vmid, referred to the photodiode current
+* the sweep starts at 20 khz so that its first point is the figure
+* the last argument keeps the noise of every generator for the checks below
+noise v(vb,vmid) iin dec 10 20k 40k 1
+setplot previous
+let f0 = frequency[0]
+let gain = onoise_spectrum[0]/inoise_spectrum[0]
+let in_pa = inoise_spectrum[0]*1e12
+if abs(f0 - 20e3) > 1
+  let in_pa = 1e6
+end
+if $opv = 0
+  let in_pa = 1e6
+end
+
+* thermal noise of each poly resistor on the signal path, referred to the input
+* the spare followers are left out, since their noise never reaches vb
+let silent = 0
+let rf_sq = 0
+foreach r xt.xrf1 xt.xrf2 xt.xrf3 xt.xrf4 xt.xrz xf.xr1 xf.xr2a xf.xr2b xf.xr2c xf.xr2d xf.xop.xrz xb.xbuf.xrz xb.xcore.xrs xb.xcore.xrd1 xb.xcore.xrd2 xb.xcore.xrf
+  let body = onoise_r.{$r}.rbody_thermal
+  let head = onoise_r.{$r}.rhead_thermal
+  let rn = sqrt(body[0]^2 + head[0]^2)/gain*1e12
+  echo "thermal noise of $r: $&rn pA/rtHz"
+  if body[0] <= 0
+    let silent = silent + 1
+  end
+end
+foreach r xt.xrf1 xt.xrf2 xt.xrf3 xt.xrf4
+  let body = onoise_r.{$r}.rbody_thermal
+  let head = onoise_r.{$r}.rhead_thermal
+  let rf_sq = rf_sq + body[0]^2 + head[0]^2
+end
+let rf_pa = sqrt(rf_sq)/gain*1e12
+let silent_res = silent
+print in_pa rf_pa silent_res
+.endc
+.end

@@ -1,0 +1,46 @@
+* transimpedance amplifier core, op-amp with rf and cf
+.subckt tia_core in out fb vmid ib vdd vss
+
+* bias from the sink current at ib
+* diode sized for the 9.3 uA that the bias core draws
+xmb1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* half of ib into the nmos diode
+xmb2 nb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb3 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* first stage
+* tail at four times the diode, about 19 uA
+xmt tail nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* large pair in weak inversion for gm and flicker noise
+xm1 d1 in tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2 o1 vmid tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* second stage
+* m6 at eight times m4 so that the first stage sits balanced
+xm6 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* sixteen times the diode, about 80 uA for rf, the band-pass input and 5 uA of ambient
+xm7 out nb vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* miller compensation
+* 2 kohm, a little above 1/gm6, puts the zero in the left half-plane
+xrz o1 cz vss sky130_fd_pr__res_high_po w=1 l=5
+* 5.2 pF sets gbw near 7.5 MHz, so the loop crosses where the cf zero returns most of its phase
+xcc1 cz out sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xcc2 cz out sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xcc3 cz out sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+
+* feedback resistor, 100 kohm in four strips of 25 kohm
+* 2.85 um wide so that the corner width shift stays small
+xrf1 in nf1 vss sky130_fd_pr__res_high_po w=2.85 l=217.9
+xrf2 nf1 nf2 vss sky130_fd_pr__res_high_po w=2.85 l=217.9
+xrf3 nf2 nf3 vss sky130_fd_pr__res_high_po w=2.85 l=217.9
+xrf4 nf3 fb vss sky130_fd_pr__res_high_po w=2.85 l=217.9
+
+* feedback capacitor, 4.0 pF in four units of 1.0 pF
+xcf1 in fb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcf2 in fb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcf3 in fb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcf4 in fb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+.ends tia_core

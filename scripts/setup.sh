@@ -1,0 +1,16 @@
+#!/bin/sh
+# installs what the benches need on a fresh machine of this kind
+set -e
+
+need=""
+command -v ngspice >/dev/null 2>&1 || need="$need ngspice"
+command -v make >/dev/null 2>&1 || need="$need make"
+if [ -n "$need" ]; then
+    apt-get update
+    apt-get install -y $need
+fi
+
+if ! command -v signoff >/dev/null 2>&1; then
+    echo "setup: the signoff command is not installed on this machine" >&2
+    exit 1
+fi
