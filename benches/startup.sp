@@ -1,9 +1,10 @@
 bias start-up after a supply ramp
 .include cells/bias.spice
 
-* supply ramps from zero
-vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-.param tramp=1u
+* supply ramps from zero, or from its full value with the core held off
+.param tramp=1u held=0
+vdd vdd 0 dc {vdd} pwl(0 {held*vdd} {tramp} {vdd})
+.ic v(xb.xcore.vbp)={held*vdd} v(xb.xcore.vbn)=0
 
 xb vdd 0 vmid vmid ibt ibb ibd ibl bias
 cv vmid 0 10p
@@ -11,8 +12,9 @@ cv vmid 0 10p
 * the reference operating point is steered onto the on state
 .nodeset v(xb.xcore.vbn)=0.6
 
-* sinks return to the supply through sensing sources
-vst vdd ibt 0
+* sinks return to the supply, ibt through a 1 kohm sense resistor
+* the drop is read as a voltage because the branch current of a source rings
+rst vdd ibt 1k
 vsb vdd ibb 0
 vsd vdd ibd 0
 vsl vdd ibl 0
@@ -20,9 +22,10 @@ vsl vdd ibl 0
 .control
 set num_threads=1
 
+
 * started value
 op
-let iref = i(vst)
+let iref = (v(vdd) - v(ibt))/1k
 let on_ok = iref gt 1e-6
 if on_ok = 0
   echo "startup reference operating point is not on"
@@ -31,11 +34,26 @@ end
 set irefv = $&iref
 set onv = $&on_ok
 
+* supply on, core held off at the start
+alterparam held=1
+alterparam tramp=1n
+reset
+tran 10n 41u uic
+let err = abs((v(vdd) - v(ibt))/1k - $irefv)/$irefv
+meas tran final find err at=40u
+meas tran tlast when err=0.02 cross=last
+let settle = 1e6
+if final < 0.02
+  let settle = tlast*1e6
+end
+set heldv = $&settle
+
 * 1 us ramp
+alterparam held=0
 alterparam tramp=1u
 reset
 tran 10n 41u uic
-let err = abs(i(vst) - $irefv)/$irefv
+let err = abs((v(vdd) - v(ibt))/1k - $irefv)/$irefv
 meas tran final find err at=40u
 meas tran tlast when err=0.02 cross=last
 let settle = 1e6
@@ -51,7 +69,7 @@ set fastv = $&settle
 alterparam tramp=1m
 reset
 tran 1u 1.1m uic
-let err = abs(i(vst) - $irefv)/$irefv
+let err = abs((v(vdd) - v(ibt))/1k - $irefv)/$irefv
 meas tran final find err at=1.1m
 meas tran tlast when err=0.02 cross=last
 let settle = 1e6
@@ -63,17 +81,22 @@ if final < 0.02
 end
 set slowv = $&settle
 
-* worst ramp, or a failing figure when the reference is off
-if $slowv > $fastv
-  let settle = $slowv
-else
+* worst case, or a failing figure when the reference is off
+let settle = $heldv
+if $fastv > $heldv
   let settle = $fastv
+end
+if $slowv > $fastv
+  if $slowv > $heldv
+    let settle = $slowv
+  end
 end
 if $onv = 0
   let settle = 1e6
 end
 let iref_ua = $irefv*1e6
 echo "settle_us = $&settle"
+echo "settle_held_us = $heldv"
 echo "settle_fast_us = $fastv"
 echo "settle_slow_us = $slowv"
 echo "iref_ua = $&iref_ua"

@@ -53,7 +53,7 @@ end
 * the spare followers are left out, since their noise never reaches vb
 let silent = 0
 let rf_sq = 0
-foreach r xt.xrf1 xt.xrf2 xt.xrf3 xt.xrf4 xt.xrz xf.xr1 xf.xr2a xf.xr2b xf.xr2c xf.xr2d xf.xop.xrz xb.xbuf.xrz xb.xcore.xrs xb.xcore.xrd1 xb.xcore.xrd2 xb.xcore.xrf
+foreach r xt.xrf1 xt.xrf2 xt.xrf3 xt.xrf4 xt.xrz xf.xr1 xf.xr2a xf.xr2b xf.xr2c xf.xr2d xf.xop.xrz xb.xbuf.xrz xb.xcore.xrs xb.xcore.xrd1 xb.xcore.xrd2
   let body = onoise_r.{$r}.rbody_thermal
   let head = onoise_r.{$r}.rhead_thermal
   let rn = sqrt(body[0]^2 + head[0]^2)/gain*1e12

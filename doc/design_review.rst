@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design by readers who had only the specification, the plan and the locked limits, and again later from the plan and the specification alone. Each finding below carries the failing case, its severity, the fix taken into the design and the bench or run that covers it. A finding whose cover is a part not yet built is marked as such and has its row in ``signoff/pending``.
+The channel plan was reviewed before design by readers who had only the specification, the plan and the locked limits (R1 to R12), and again later from the plan and the specification alone (S1 to S3). Each finding below carries the failing case, its severity, the fix taken into the design and the bench or run that covers it. A finding whose cover is a part not yet built is marked as such and has its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The channel plan was reviewed before design by readers who had only the specific
      - The gain budget ignored the phase of the chain. At ff_hot the band-pass lags 37 degrees at 20 kHz and each further degree costs 0.12 dB, which took ff_hot to -3.7 dB. At tt the allowances gave -1.1 dB against the 1 dB row.
      - serious
      - Band-pass centred above the carrier at the fast corner's shift and with Q below 1, centre gain set for the nominal output at tt, phase budgeted.
-     - ``channel`` (rows dc_output and dc_output_typical), all corners
+     - ``channel`` (rows dc_output and dc_output_typical), all corners; fault ``bpf_half_r1``
    * - R2
      - The noise budget was computed with RF at 100 kOhm. At ss_cold RF is 83 kOhm, so 120 nV/rtHz of op-amp noise alone reached 1.5 pA/rtHz, and the band-pass had no allocation.
      - serious
@@ -36,7 +36,7 @@ The channel plan was reviewed before design by readers who had only the specific
      - A dead bias passed the start-up row, because the current stays within 2 % of its own final leakage value and a failed measure kept the previous value.
      - serious
      - The figure is taken against the current of an operating point steered onto the on state. A bias that never starts, or a failed measure, prints 1e6.
-     - ``startup`` (row startup), all corners; the start-up fault is not built yet
+     - ``startup`` (row startup), all corners, with a run that starts from the zero-current state; fault ``startup_open``
    * - R6
      - A PMOS input pair cannot work at vmid at 1.62 V and -40 C.
      - serious
@@ -72,3 +72,18 @@ The channel plan was reviewed before design by readers who had only the specific
      - minor
      - Text corrected in the plan.
      - none needed
+   * - S1
+     - Ripple and offset were to be converted to input current with the nominal 1.273 mV/nA. At ff_hot the gain is lower, so a 1.2 mV ripple error would print 0.94 nA and pass while the true figure is 1.23 nA.
+     - serious
+     - ``ripple`` and ``offset`` measure the gain at their own corner and sample (100 nA run less the dark run) and divide by it.
+     - ``ripple`` (row supply_ripple), ``offset`` (row output_offset)
+   * - S2
+     - The ADC samples vmid as well as out, but no bench loaded vmid. A 10 pF sampler kicks vmid once per period, and the photodiode turns that into an input current locked to the reference. The extra load also lowers the follower margin.
+     - serious
+     - 10 pF on vmid in every channel and loop bench. A switched 10 pF sampler run measures the error, and the allowed vmid load is stated in the README.
+     - ``loops`` (row vmid_phase_margin), ``vmid_kick`` (project row vmid_adc_load, at most 1 nA)
+   * - S3
+     - At ff_hot the band-pass centre falls near 13 kHz and passes a 3.16 uA, 2 kHz interferer with a gain near 2.5, so its output clips and the 30 dB reserve is lost.
+     - minor (stretch row)
+     - Open. Confirmed on transistors (-2.12 % at ff_hot). Moving the centre up costs the binding DC output row at ss_cold (doc/notes/reserve-clipping.md).
+     - ``reserve`` (project stretch row reserve_transistors); listed in ``signoff/pending``
