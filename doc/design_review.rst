@@ -20,7 +20,7 @@ The channel plan was reviewed before design by readers who had only the specific
    * - R2
      - The noise budget was computed with RF at 100 kOhm. At ss_cold RF is 83 kOhm, so 120 nV/rtHz of op-amp noise alone reached 1.5 pA/rtHz, and the band-pass had no allocation.
      - serious
-     - TIA input pair large and in weak inversion (about 25 nV/rtHz), band-pass R1 of 100 kOhm.
+     - TIA input pair large and in weak inversion (25 to 29 nV/rtHz at 20 kHz), band-pass R1 of 100 kOhm.
      - ``tia_noise`` (row input_noise), all corners
    * - R3
      - The ripple budget used the band-pass rejection at tt. At ss_cold the band-pass passes more of 100 kHz and the vmid filter is faster, so the allocations summed past 1 nA.
