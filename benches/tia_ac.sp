@@ -1,23 +1,11 @@
 tia transimpedance
-.include cells/bias.spice
-.include cells/bpf.spice
+.include benches/tia_fixture.inc
 
-vdd vdd 0 {vdd}
 * tia core supply sensed alone
 vsense vdd vddt 0
 
-* bias, spare outputs into followers
-xb vdd 0 vmid vmid ibt ibb ibd ibl bias
-xod vmid od od ibd vdd 0 opamp
-xol vmid ol ol ibl vdd 0 opamp
-
-* photodiode and wire estimate
 iin iin 0 dc 0 ac 1
-cpd iin 0 20p
-cw iin 0 1p
-
 xt iin vt vt vmid ibt vddt 0 tia_core
-xf vt vb vb vmid ibb vdd 0 bpf
 
 .control
 set num_threads=1

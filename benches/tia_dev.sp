@@ -1,24 +1,12 @@
 tia op-amp noise and output swing
-.include cells/bias.spice
-.include cells/bpf.spice
+.include benches/tia_fixture.inc
 
-vdd vdd 0 {vdd}
-
-* bias, spare outputs into followers
-xb vdd 0 vmid vmid ibt ibb ibd ibl bias
-xod vmid od od ibd vdd 0 opamp
-xol vmid ol ol ibl vdd 0 opamp
-
-* photodiode and wire estimate
 iin iin 0 dc 0
-cpd iin 0 20p
-cw iin 0 1p
 
 * source at the non-inverting input to refer the op-amp noise
 vnin vmid vmidt dc 0 ac 1
 
 xt iin vt vt vmidt ibt vdd 0 tia_core
-xf vt vb vb vmid ibb vdd 0 bpf
 
 .control
 set num_threads=1

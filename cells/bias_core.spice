@@ -16,11 +16,13 @@ xrs ns vss vss sky130_fd_pr__res_high_po w=2 l=240
 
 * start-up
 * weak pull-up keeps st high until vbn rises, then mst is off
-xmsp st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* two 10 um devices in series, because the single 20 um pfet falls in a model bin that fails the parameter check at ss
+xmspa sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmspb st vss sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsn st vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmst vbp st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* current sinks, width in units of mn1 at the reference current
+* current sinks, scaled by width against the 4 um of mn1
 xmot ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmor ibr vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmob ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -28,7 +30,7 @@ xmod ibd vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps
 xmol ibl vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * mid-rail divider
-* 6.6 mohm each keeps the thevenin resistance high for the filter at 0.12 uA
+* 6.6 mohm each keeps the thevenin resistance high for the filter, 0.14 uA at 1.8 V
 xrd1 vdd vmidr vss sky130_fd_pr__res_high_po w=0.5 l=9850
 xrd2 vmidr vss vss sky130_fd_pr__res_high_po w=0.5 l=9850
 

@@ -1,4 +1,4 @@
-* inverting multiple-feedback band-pass, 18 kHz, q 0.78, centre gain 10.3
+* inverting multiple-feedback band-pass, centre near 18 kHz, q 0.78, peak gain 10.7
 .subckt bpf in out fb vmid ib vdd vss
 xop vmid inn out ib vdd vss opamp
 

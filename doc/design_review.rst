@@ -30,7 +30,7 @@ The channel plan was reviewed before design by readers who had only the specific
    * - R4
      - The TIA stability rule scaled the op-amp GBW with 1/RC as if the photodiode scaled too. At ss_cold the feedback factor is 0.136 and a second pole at 4 MHz gives 51 to 53 degrees.
      - serious
-     - TIA op-amp second pole above 18 MHz at every corner with 1 pF of wiring estimate on the input.
+     - TIA op-amp second pole above 17 MHz at every corner with 1 pF of wiring estimate on the input.
      - ``tia_loop`` (row tia_phase_margin), all corners, schematic until the core is drawn
    * - R5
      - A dead bias passed the start-up row, because the current stays within 2 % of its own final leakage value and a failed measure kept the previous value.
