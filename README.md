@@ -27,12 +27,12 @@ Every figure below comes from one run of `signoff run signoff/fourel.toml` on th
 | demod_phase_margin | ≥ 45° | loops | 100.3 | 98.2 | 103.6 |
 | lpf_phase_margin | ≥ 45° | loops | 82.2 | 78.5 | 87.5 |
 | vmid_phase_margin | ≥ 45° | loops | 57.6 | 54.0 | 63.0 |
-| startup | ≤ 20 µs | startup | 0.24 | 1.74 | 0.82 |
+| startup | ≤ 20 µs | startup | 0.96 | 4.03 | 1.69 |
 | vmid_adc_load (own row) | ≤ 1 nA | vmid_kick | 0.64 | 0.36 | 0.89 |
 | model_agreement | ≤ 5 % at tt | model | not built |  |  |
 | dynamic_reserve (stretch) | ≤ 1 % | model | not built |  |  |
 | reserve_transistors (own stretch row) | ±1 % | reserve | −0.08 | +0.29 | −2.12 (missed) |
-| output_offset (stretch) | ±5 nA at 3σ | offset, 30 samples at tt | −25.6 to +28.9 (missed) |  |  |
+| output_offset (stretch) | ±5 nA at 3σ | offset, 30 samples at tt | −26.6 to +23.6 (missed) |  |  |
 
 Rows not built, and rows missed at some corner, stand in `signoff/pending` with their best figure.
 
