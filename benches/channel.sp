@@ -7,7 +7,7 @@ save v(out) v(vmid) v(vdd) i(vdd)
 
 * operating point sanity
 op
-let op_ok = abs(v(vmid) - v(vdd)/2) lt 0.05 and abs(v(out) - v(vmid)) lt 0.1
+let op_ok = abs(v(vmid) - 0.46*v(vdd)) lt 0.05 and abs(v(out) - v(vmid)) lt 0.1
 set opv = $&op_ok
 
 * settled output averaged over forty whole periods

@@ -7,7 +7,7 @@ save v(out) v(vmid) v(vdd)
 
 * 100 nA peak
 op
-let op_ok = abs(v(vmid) - v(vdd)/2) lt 0.05
+let op_ok = abs(v(vmid) - 0.46*v(vdd)) lt 0.05
 set opv = $&op_ok
 tran 20n 5m 0 100n
 let vdiff = v(out) - v(vmid)

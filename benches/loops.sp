@@ -41,7 +41,7 @@ cmid vmid 0 10p
 set num_threads=1
 op
 let supply = v(vdd)
-let opok = abs(v(vmid) - supply/2) lt 0.05 and abs(v(vb) - v(vmid)) lt 0.05 and abs(v(vinv) - v(vmid)) lt 0.05 and abs(v(out) - v(vmid)) lt 0.05
+let opok = abs(v(vmid) - 0.46*supply) lt 0.05 and abs(v(vb) - v(vmid)) lt 0.05 and abs(v(vinv) - v(vmid)) lt 0.05 and abs(v(out) - v(vmid)) lt 0.05
 print v(vmid) v(vt) v(vb) v(vinv) v(vd) v(out)
 set opfail = 1
 if opok

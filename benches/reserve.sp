@@ -13,7 +13,7 @@ save v(out) v(vmid) v(vdd) v(xdut.vb) v(xdut.vt)
 * signal with interferer
 * average over four interferer periods, forty signal periods
 op
-let op_ok = abs(v(vmid) - v(vdd)/2) lt 0.05 and abs(v(out) - v(vmid)) lt 0.1
+let op_ok = abs(v(vmid) - 0.46*v(vdd)) lt 0.05 and abs(v(out) - v(vmid)) lt 0.1
 set opv = $&op_ok
 tran 20n 5m 0 100n
 let vdiff = v(out) - v(vmid)
@@ -33,7 +33,7 @@ set vtpk = $&vtpk
 alterparam iintpk=0
 reset
 op
-let op_ok = $opv and abs(v(vmid) - v(vdd)/2) lt 0.05 and abs(v(out) - v(vmid)) lt 0.1
+let op_ok = $opv and abs(v(vmid) - 0.46*v(vdd)) lt 0.05 and abs(v(out) - v(vmid)) lt 0.1
 set opv = $&op_ok
 tran 20n 5m 0 100n
 let vdiff = v(out) - v(vmid)

@@ -10,7 +10,7 @@ set num_threads=1
 * operating point
 op
 let op_ok = 1
-if abs(v(vmid) - v(vdd)/2) > 0.05
+if abs(v(vmid) - 0.46*v(vdd)) > 0.05
   let op_ok = 0
 end
 if abs(v(vt) - v(vmid)) > 0.02

@@ -31,8 +31,8 @@ xmol ibl vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps
 
 * mid-rail divider
 * 6.6 mohm each keeps the thevenin resistance high for the filter, 0.14 uA at 1.8 V
-xrd1 vdd vmidr vss sky130_fd_pr__res_high_po w=0.5 l=9850
-xrd2 vmidr vss vss sky130_fd_pr__res_high_po w=0.5 l=9850
+xrd1 vdd vmidr vss sky130_fd_pr__res_high_po w=0.5 l=10638
+xrd2 vmidr vss vss sky130_fd_pr__res_high_po w=0.5 l=9062
 
 * filter capacitor, 100 pF of gate puts the pole near 480 Hz
 * mos gate rather than mim because the area is five times smaller and the node sits above vt
