@@ -1,6 +1,6 @@
 CONFIG := signoff/fourel.toml
 
-.PHONY: setup sim check clean
+.PHONY: setup sim test check clean
 
 setup:
 	sh scripts/setup.sh
@@ -8,7 +8,10 @@ setup:
 sim: setup
 	signoff sim $(CONFIG) channel --corner tt
 
-check: setup
+test: setup
+	python3 -m pytest -q tests
+
+check: test
 	signoff run $(CONFIG); status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

@@ -9,10 +9,11 @@
 vdd vdd 0 dc {vdd} sin({vdd} {ripple} 100k 0 0 {phase})
 xdut iin clk out vmid vdd 0 fourel
 
-* photodiode and wiring estimate
+* photodiode and its wire to the pad
 ipd iin 0 dc {ipk} sin({ipk} {ipk} 20k)
 cpd iin 0 20p
 cwire iin 0 1p
+.include benches/wires.inc
 
 * reference clock, high while the photocurrent is above its mean
 vclk clkx 0 pulse(0 {vdd} 0 10n 10n 24.99u 50u)

@@ -1,5 +1,5 @@
 #!/bin/sh
-# installs what the benches need on a fresh machine of this kind
+# installs what the benches and tests need on a fresh machine of this kind
 set -e
 
 need=""
@@ -9,6 +9,8 @@ if [ -n "$need" ]; then
     apt-get update
     apt-get install -y $need
 fi
+
+python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet pytest
 
 if ! command -v signoff >/dev/null 2>&1; then
     echo "setup: the signoff command is not installed on this machine" >&2
