@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+"""Writes the record of a sweep run outside CI as a Markdown table.
+
+Reads the values.csv that `signoff sim` leaves in its spec folder and the
+limits of each row from the configuration files, and marks every value
+outside its row's limits as missed.
+"""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+
+def load_limits(config_paths):
+    limits = {}
+    pending = list(config_paths)
+    while pending:
+        path = Path(pending.pop())
+        data = tomllib.loads(path.read_text())
+        include = data.get("include", [])
+        pending.extend([include] if isinstance(include, str) else include)
+        for spec in data.get("spec", []):
+            limits[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""))
+    return limits
+
+
+def read_values(csv_path):
+    rows = []
+    with open(csv_path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            rows.append((record["row"], record["where"], float(record["value"]), record["netlist"]))
+    if not rows:
+        raise ValueError(f"{csv_path} holds no values")
+    return rows
+
+
+def missed(value, low, high):
+    return (low is not None and value < low) or (high is not None and value > high)
+
+
+def limit_text(low, high):
+    parts = []
+    if low is not None:
+        parts.append(f"at least {low:g}")
+    if high is not None:
+        parts.append(f"at most {high:g}")
+    return ", ".join(parts)
+
+
+def table(values, limits, corners):
+    names = list(dict.fromkeys(name for name, *_ in values))
+    found = {(name, where): (value, netlist) for name, where, value, netlist in values}
+    lines = ["| row | limit | " + " | ".join(corners) + " |",
+             "|---|---|" + "---|" * len(corners)]
+    misses = []
+    for name in names:
+        if name not in limits:
+            raise KeyError(f"row {name} has no limits in the configuration")
+        low, high, unit = limits[name]
+        cells = []
+        for corner in corners:
+            if (name, corner) not in found:
+                cells.append("not run")
+                misses.append((name, corner, None))
+                continue
+            value, netlist = found[(name, corner)]
+            text = f"{value:.4g}"
+            if missed(value, low, high):
+                text += " (missed)"
+                misses.append((name, corner, value))
+            cells.append(text)
+        lines.append(f"| {name} | {limit_text(low, high)} {unit} | " + " | ".join(cells) + " |")
+    return lines, misses
+
+
+def main(argv):
+    if len(argv) < 4:
+        sys.exit("usage: record_sweep.py VALUES_CSV CORNERS CONFIG [CONFIG ...]")
+    values = read_values(argv[1])
+    corners = [c for c in argv[2].split(",") if c]
+    limits = load_limits(argv[3:])
+    lines, misses = table(values, limits, corners)
+    print("\n".join(lines))
+    print()
+    if misses:
+        print("Missed or not run: " + "; ".join(
+            f"{name} at {corner}" + ("" if value is None else f" ({value:.4g})") for name, corner, value in misses) + ".")
+    else:
+        print("Every value lies within its row's limits.")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,48 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import record_sweep  # noqa: E402
+
+LIMITS = {"gain": (98.0, 102.0, "dB"), "margin": (45.0, None, "deg")}
+
+
+def test_marks_only_values_outside_limits():
+    values = [("gain", "a", 99.0, "schematic"), ("gain", "b", 102.5, "schematic"),
+              ("margin", "a", 44.0, "schematic"), ("margin", "b", 60.0, "schematic")]
+    lines, misses = record_sweep.table(values, LIMITS, ["a", "b"])
+    assert misses == [("gain", "b", 102.5), ("margin", "a", 44.0)]
+    assert "102.5 (missed)" in lines[2] and "99 |" in lines[2]
+
+
+def test_low_and_high_limits_in_both_orders():
+    assert record_sweep.missed(97.9, 98.0, 102.0)
+    assert record_sweep.missed(102.1, 98.0, 102.0)
+    assert not record_sweep.missed(98.0, 98.0, 102.0)
+    assert record_sweep.missed(-1.0, 0.0, None)
+    assert not record_sweep.missed(1e6, 0.0, None)
+
+
+def test_corner_without_a_value_is_listed():
+    _, misses = record_sweep.table([("gain", "a", 100.0, "schematic")], LIMITS, ["a", "b"])
+    assert misses == [("gain", "b", None)]
+
+
+def test_row_without_limits_fails():
+    with pytest.raises(KeyError):
+        record_sweep.table([("phase", "a", 1.0, "schematic")], LIMITS, ["a"])
+
+
+def test_missing_or_garbled_values_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        record_sweep.read_values(tmp_path / "none.csv")
+    empty = tmp_path / "empty.csv"
+    empty.write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(ValueError):
+        record_sweep.read_values(empty)
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("row,where,value,unit,netlist\ngain,a,nan-ish,dB,schematic\n")
+    with pytest.raises(ValueError):
+        record_sweep.read_values(garbled)
