@@ -50,6 +50,7 @@ proc place {cell x y {orient ""}} {
 # gates are contacted on top only; the ring's bottom side carries m1 for the rail
 proc mos {name kind w l nf xl ybot {cell ""}} {
     global mos
+    # offsets as the generator draws them: contact pitch l + 0.29, ring 0.57 outside the end columns
     set p [string equal [string index $kind 0] p]
     set gpc [expr {$p ? 0.32 : 0.275}]
     set dx [expr {$l + 0.29}]
@@ -130,6 +131,7 @@ set xp [mos m6 pfet_01v8_lvt 4 1 8 $x $y3]
 rect nwell $xt [expr {$y3 - 0.3}] [expr {$xp - 0.6}] [expr {$y3 + 9.8}]
 
 # capacitors: cc above the transistors, cf above cc with its bottom-plate strip on the left
+# a generator column is w + 1.86 wide with units at a pitch of l + 1.6, each 0.73 left of the centre
 device tia_core_cc cap_mim_m3_1 {w 29.3 l 29.3 ny 3}
 device tia_core_cf cap_mim_m3_1 {w 22.2 l 22.2 ny 4}
 set xcc [expr {$xl + 2.0 + 29.3 / 2 + 0.93}]
