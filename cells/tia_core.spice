@@ -4,12 +4,12 @@
 * bias from the sink current at ib
 * diode sized for the 9.3 uA that the bias core draws
 xmb1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* half of ib into the nmos diode
-xmb2 nb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.5 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* a little over half of ib into the nmos diode, for a 20 uA tail from matched fingers
+xmb2 nb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.5 l=2 ad=2.465 as=2.465 pd=17.58 ps=17.58
 xmb3 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * first stage
-* tail at four times the diode, about 19 uA
+* tail at four times the diode, about 20 uA
 xmt tail nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * large pair in weak inversion for gm and flicker noise, two common-centroid units of two fingers each
 xm1 d1 in tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=11.6 pd=41.16 ps=82.32
@@ -21,13 +21,13 @@ xm4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.16 as=1.45 pd=9.
 * second stage
 * m6 stays wide for the second pole, so the first stage sits about 1.5 mV off balance
 xm6 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-* sixteen times the diode, about 80 uA for rf, the band-pass input and 5 uA of ambient
+* sixteen times the diode, about 85 uA for rf, the band-pass input and 5 uA of ambient
 xm7 out nb vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 
 * miller compensation
 * 2 kohm, a little above 1/gm6, puts the zero in the left half-plane
 xrz o1 cz vss sky130_fd_pr__res_high_po w=1.41 l=7.5
-* 5.2 pF sets gbw near 7.5 MHz, so the loop crosses where the cf zero returns most of its phase
+* 5.2 pF sets gbw near 7 MHz, so the loop crosses where the cf zero returns most of its phase
 xcc1 cz out sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
 xcc2 cz out sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
 xcc3 cz out sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
