@@ -13,7 +13,7 @@ The transistors lie in three rows under Cc.
 | row | devices | arrangement |
 |---|---|---|
 | bias mirror | mb3, tail, m7 (nfet_01v8, l = 1) | 4 um fingers throughout, so the 1:4:16 ratio is one of finger counts |
-| input pair | m1, m2 (nfet_01v8_lvt, 10/2 fingers) | dummy, A, B, B, A, dummy in two-finger units; dummies tied to vss |
+| input pair | m1, m2 (nfet_01v8_lvt, 10/2 fingers) | dummy, A, B, B, A, dummy in two-finger units, the dummies tied to vss |
 | pmos | mb1, mb2, m3 and m4, m6 (pfet_01v8_lvt) | m3 and m4 share one eight-finger device, drains in the order m3 m3 m4 m4 m4 m4 m3 m3 |
 
 Every nmos ring is a p tap on vss and every pmos ring an n tap on vdd, each with an m1 rail along its bottom side. An nwell drawn over the whole pmos row joins the rings' wells. Rz has no ring of its own, and its body is the substrate that the other rings tie.
