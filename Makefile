@@ -1,31 +1,45 @@
 CONFIG := signoff/fourel.toml
+CORE_CONFIG := signoff/tia_core.toml
 SWEEPS := sweeps/crossings.toml
 CROSSINGS := ss_cold_hipass,ff_hot_lowv_lopass,tt_cold_lowv_maxgain,tt_hot_highv_lopass,tt_cold,tt_hot
 CROSSING_BENCHES := tia_ac tia_noise tia_loop loops channel fullscale ripple startup vmid_kick
 
-.PHONY: setup sim test check crossings ambient clean
+.PHONY: setup sim test layout layout-png check crossings ambient clean
 
 setup:
 	sh scripts/setup.sh
 
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) channel --corner tt
 
 test: setup
 	python3 -m pytest -q tests
 
-check: test
-	signoff run $(CONFIG); status=$$?; \
+layout: setup
+	rm -f build/gds/tia_core.gds
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/tia_core.tcl </dev/null >build/gds/tia_core.log 2>&1
+	test -s build/gds/tia_core.gds
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py
+
+# both configurations run even when the first fails, and either failing fails the target
+check: test layout
+	status=0; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
 # sweeps too long for CI, recorded in doc/
-crossings: setup
+crossings: setup layout
 	signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings; \
 	python3 scripts/record_sweep.py build/crossings/spec/values.csv $(CROSSINGS) $(SWEEPS) > build/crossings/record.md
 	cat build/crossings/record.md
 
-ambient: setup
+ambient: setup layout
 	signoff sim $(SWEEPS) ambient --corner tt,ss_cold,ff_hot,$(CROSSINGS) --samples 0 --out build/ambient; \
 	python3 scripts/record_sweep.py build/ambient/spec/values.csv tt,ss_cold,ff_hot,$(CROSSINGS) $(SWEEPS) > build/ambient/record.md
 	cat build/ambient/record.md

@@ -5,6 +5,7 @@ set -e
 need=""
 command -v ngspice >/dev/null 2>&1 || need="$need ngspice"
 command -v make >/dev/null 2>&1 || need="$need make"
+command -v magic >/dev/null 2>&1 || need="$need magic"
 if [ -n "$need" ]; then
     apt-get update
     apt-get install -y $need
