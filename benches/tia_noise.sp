@@ -36,11 +36,10 @@ if $opv = 0
   let in_pa = 1e6
 end
 
-* thermal noise of each poly resistor on the signal path, referred to the input
-* the spare followers are left out, since their noise never reaches vb
+* thermal noise of the band-pass resistors, referred to the input
+* the core's own devices are renumbered on its extraction, so they are not read by name
 let silent = 0
-let rf_sq = 0
-foreach r xt.xrf1 xt.xrf2 xt.xrf3 xt.xrf4 xt.xrz xf.xr1 xf.xr2a xf.xr2b xf.xr2c xf.xr2d xf.xop.xrz xb.xbuf.xrz xb.xcore.xrs xb.xcore.xrd1 xb.xcore.xrd2
+foreach r xf.xr1 xf.xr2a xf.xr2b xf.xr2c xf.xr2d xf.xop.xrz
   let body = onoise_r.{$r}.rbody_thermal
   let head = onoise_r.{$r}.rhead_thermal
   let rn = sqrt(body[0]^2 + head[0]^2)/gain*1e12
@@ -49,13 +48,7 @@ foreach r xt.xrf1 xt.xrf2 xt.xrf3 xt.xrf4 xt.xrz xf.xr1 xf.xr2a xf.xr2b xf.xr2c 
     let silent = silent + 1
   end
 end
-foreach r xt.xrf1 xt.xrf2 xt.xrf3 xt.xrf4
-  let body = onoise_r.{$r}.rbody_thermal
-  let head = onoise_r.{$r}.rhead_thermal
-  let rf_sq = rf_sq + body[0]^2 + head[0]^2
-end
-let rf_pa = sqrt(rf_sq)/gain*1e12
 let silent_res = silent
-print in_pa rf_pa silent_res
+print in_pa silent_res
 .endc
 .end
