@@ -53,4 +53,4 @@ The first LVS (`signoff run signoff/tia_core.toml --only drc,lvs,pex`) found the
 
 ## Benches that name devices
 
-tia_noise reads the thermal noise of xt.xrf1 to xt.xrf4 and xt.xrz by name, and tia_dev reads @m.xt.xm1 and the noise of each device by name. The extracted netlist numbers its devices afresh, so with the layout key in the channel's configuration both decks stop with an ngspice error. The tia_noise deck with its two resistor loops removed, run by hand on the extracted core, gives 0.715, 0.728 and 0.729 pA/rtHz at tt, ss_cold and ff_hot (schematic 0.715, 0.728 and 0.729).
+tia_noise read the thermal noise of xt.xrf1 to xt.xrf4 and xt.xrz by name, and tia_dev read @m.xt.xm1 and the noise of each device by name. The extracted netlist numbers its devices afresh, so with the layout key in the channel's configuration both decks stopped with an ngspice error. tia_noise now reads by name only the band-pass resistors, whose thermal noise it still checks, and tia_dev moved to sweeps/crossings.toml, where it is run on the schematic (`signoff sim sweeps/crossings.toml tia_dev --schematic`). The tia_noise deck with its two resistor loops removed, run by hand on the extracted core before that change, gave 0.715, 0.728 and 0.729 pA/rtHz at tt, ss_cold and ff_hot (schematic 0.715, 0.728 and 0.729).
