@@ -4,24 +4,41 @@ loop stability of the band-pass, demodulator, low-pass and mid-rail loops
 .include cells/demod.spice
 .include cells/lpf.spice
 
+.param cmid=10p
+
 vdd vdd 0 {vdd}
 
-* photodiode
+* photodiode and wire estimate
 ipd iin 0 dc 100n ac 0
 cpd iin 0 20p
+cw iin 0 1p
 
 * Static clock for the small-signal runs. Holding clk low puts the inverter on
 * the low-pass input, so the demodulator loop sees its heavier load.
 vclk clkx 0 dc 0
 rclk clkx clk 1k
 
+* bias as in its own cell, with the buffer output opened by a second probe
+* because the isolating resistor keeps the fast part of the loop inside the cell
+xcore vdd 0 vmidr vmid ibt ibr ibb ibd ibl bias_core
+xbuf vmidr inn bout ibr vdd 0 opamp
+xriso boutfb vmid 0 sky130_fd_pr__res_high_po w=2.85 l=5
+xrfb vmidfb inn 0 sky130_fd_pr__res_high_po w=0.69 l=424
+xcfb1 boutfb inn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcfb2 boutfb inn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcfb3 boutfb inn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcfb4 boutfb inn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcfb5 boutfb inn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcfb6 boutfb inn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+
 * channel as in fourel, each out/fb pair opened by a tian probe
-xbias vdd 0 vmid vmidfb ibt ibb ibd ibl bias
 xtia iin vt vt vmid ibt vdd 0 tia_core
 xbpf vt vb vbfb vmid ibb vdd 0 bpf
 xdem vb vd vinv vinvfb clk vmid ibd vdd 0 demod
 xlpf vd out outfb vmid ibl vdd 0 lpf
 
+vpbuf bout boutfb dc 0 ac 0
+ipbuf 0 bout dc 0 ac 0
 vpmid vmid vmidfb dc 0 ac 0
 ipmid 0 vmid dc 0 ac 0
 vpbpf vb vbfb dc 0 ac 0
@@ -31,11 +48,11 @@ ipdem 0 vinv dc 0 ac 0
 vplpf out outfb dc 0 ac 0
 iplpf 0 out dc 0 ac 0
 
-* adc sampling load
+* adc sampling load on the output, adc and decoupling on vmid
 cout out 0 10p
-cmid vmid 0 10p
+cl vmid 0 {cmid}
 
-.save v(vdd) v(vt) v(vd) v(vb) v(vinv) v(out) v(vmid) i(vpbpf) i(vpdem) i(vplpf) i(vpmid)
+.save v(vdd) v(vt) v(vd) v(vb) v(vinv) v(out) v(vmid) v(bout) i(vpbpf) i(vpdem) i(vplpf) i(vpmid) i(vpbuf)
 
 .control
 set num_threads=1
@@ -53,11 +70,12 @@ alter vpbpf acmag=1
 ac dec 40 10 1g
 let v1 = v(vb)
 let i1 = i(vpbpf)
+set injected = $curplot
 alter vpbpf acmag=0
 alter ipbpf acmag=1
 ac dec 40 10 1g
 alter ipbpf acmag=0
-let t = 1/(1/(2*(ac1.i1*v(vb) - ac1.v1*i(vpbpf)) + ac1.v1 + i(vpbpf)) - 1)
+let t = 1/(1/(2*({$injected}.i1*v(vb) - {$injected}.v1*i(vpbpf)) + {$injected}.v1 + i(vpbpf)) - 1)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let tph = tph - 360*floor(tph[0]/360 + 0.5)
@@ -76,11 +94,12 @@ alter vpdem acmag=1
 ac dec 40 10 1g
 let v1 = v(vinv)
 let i1 = i(vpdem)
+set injected = $curplot
 alter vpdem acmag=0
 alter ipdem acmag=1
 ac dec 40 10 1g
 alter ipdem acmag=0
-let t = 1/(1/(2*(ac3.i1*v(vinv) - ac3.v1*i(vpdem)) + ac3.v1 + i(vpdem)) - 1)
+let t = 1/(1/(2*({$injected}.i1*v(vinv) - {$injected}.v1*i(vpdem)) + {$injected}.v1 + i(vpdem)) - 1)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let tph = tph - 360*floor(tph[0]/360 + 0.5)
@@ -99,11 +118,12 @@ alter vplpf acmag=1
 ac dec 40 10 1g
 let v1 = v(out)
 let i1 = i(vplpf)
+set injected = $curplot
 alter vplpf acmag=0
 alter iplpf acmag=1
 ac dec 40 10 1g
 alter iplpf acmag=0
-let t = 1/(1/(2*(ac5.i1*v(out) - ac5.v1*i(vplpf)) + ac5.v1 + i(vplpf)) - 1)
+let t = 1/(1/(2*({$injected}.i1*v(out) - {$injected}.v1*i(vplpf)) + {$injected}.v1 + i(vplpf)) - 1)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let tph = tph - 360*floor(tph[0]/360 + 0.5)
@@ -117,25 +137,82 @@ if lpf_fc lt 0 or $opfail
 end
 print lpf_pm_deg
 
-* mid-rail follower
-alter vpmid acmag=1
-ac dec 40 10 1g
-let v1 = v(vmid)
-let i1 = i(vpmid)
-alter vpmid acmag=0
-alter ipmid acmag=1
-ac dec 40 10 1g
-alter ipmid acmag=0
-let t = 1/(1/(2*(ac7.i1*v(vmid) - ac7.v1*i(vpmid)) + ac7.v1 + i(vpmid)) - 1)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let tph = tph - 360*floor(tph[0]/360 + 0.5)
-let vmid_fc = -1
-let vmid_ph = -1e3
-meas ac vmid_fc when tdb=0 cross=last
-meas ac vmid_ph find tph when tdb=0 cross=last
-let vmid_pm_deg = 180 + vmid_ph
-if vmid_fc lt 0 or $opfail
+* mid-rail buffer over its load range
+* The whole loop is read at the op-amp output and the slow path at the vmid pin.
+* The figure is the worst of both over every load.
+set worst = 1e3
+foreach load 10p 22p 47p 100p 220p 470p 1n
+  alterparam cmid = $load
+  reset
+  op
+  let loadok = abs(v(vmid) - 0.46*v(vdd)) lt 0.05 and abs(v(bout) - v(vmid)) lt 0.01
+  set loadfail = 1
+  if loadok
+    set loadfail = 0
+  end
+
+  alter vpbuf acmag=1
+  ac dec 40 10 1g
+  let v1 = v(bout)
+  let i1 = i(vpbuf)
+  set injected = $curplot
+  alter vpbuf acmag=0
+  alter ipbuf acmag=1
+  ac dec 40 10 1g
+  alter ipbuf acmag=0
+  let t = 1/(1/(2*({$injected}.i1*v(bout) - {$injected}.v1*i(vpbuf)) + {$injected}.v1 + i(vpbuf)) - 1)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let tph = tph - 360*floor(tph[0]/360 + 0.5)
+  let fc = -1
+  let ph = -1e3
+  meas ac fc when tdb=0 cross=last
+  meas ac ph find tph when tdb=0 cross=last
+  let pm = 180 + ph
+  if fc lt 0 or $loadfail
+    let pm = -1e3
+  end
+  set outpm = $&pm
+  set outfc = $&fc
+
+  alter vpmid acmag=1
+  ac dec 40 10 1g
+  let v1 = v(vmid)
+  let i1 = i(vpmid)
+  set injected = $curplot
+  alter vpmid acmag=0
+  alter ipmid acmag=1
+  ac dec 40 10 1g
+  alter ipmid acmag=0
+  let t = 1/(1/(2*({$injected}.i1*v(vmid) - {$injected}.v1*i(vpmid)) + {$injected}.v1 + i(vpmid)) - 1)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let tph = tph - 360*floor(tph[0]/360 + 0.5)
+  let fc = -1
+  let ph = -1e3
+  meas ac fc when tdb=0 cross=last
+  meas ac ph find tph when tdb=0 cross=last
+  let pm = 180 + ph
+  if fc lt 0 or $loadfail
+    let pm = -1e3
+  end
+  set pinpm = $&pm
+  set pinfc = $&fc
+
+  echo "vmid_pm_out_$load = $outpm"
+  echo "vmid_fc_out_$load = $outfc"
+  echo "vmid_pm_pin_$load = $pinpm"
+  echo "vmid_fc_pin_$load = $pinfc"
+  let lower = $outpm
+  if $pinpm lt $outpm
+    let lower = $pinpm
+  end
+  if lower lt $worst
+    set worst = $&lower
+  end
+end
+let vmid_pm_deg = $worst
+if $opfail
   let vmid_pm_deg = -1e3
 end
 print vmid_pm_deg

@@ -1,5 +1,5 @@
-* constant-gm reference, start-up, current sinks and mid-rail divider
-.subckt bias_core vdd vss vmidr ibt ibr ibb ibd ibl
+* constant-gm reference, start-up, current sinks, mid-rail divider and vmid decoupling
+.subckt bias_core vdd vss vmidr vmid ibt ibr ibb ibd ibl
 
 * beta multiplier
 * lvt pmos mirror, since a standard pfet diode leaves too little at 1.62 V and -40 C
@@ -30,12 +30,16 @@ xmod ibd vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps
 xmol ibl vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * mid-rail divider
-* 6.6 mohm each keeps the thevenin resistance high for the filter, 0.14 uA at 1.8 V
-xrd1 vdd vmidr vss sky130_fd_pr__res_high_po w=0.5 l=10638
-xrd2 vmidr vss vss sky130_fd_pr__res_high_po w=0.5 l=9062
+* 0.46 of the supply rather than half, for output headroom at 1.62 V
+xrd1 vdd vdiv vss sky130_fd_pr__res_high_po w=0.35 l=1083
+xrd2 vdiv vss vss sky130_fd_pr__res_high_po w=0.35 l=922
 
-* filter capacitor, 100 pF of gate puts the pole near 480 Hz
+* low-pass filter, 20 Mohm into 88 pF of gate, 72 to 115 Hz over the corners
 * mos gate rather than mim because the area is five times smaller and the node sits above vt
+xrl1 vdiv nl1 vss sky130_fd_pr__res_high_po w=0.35 l=5016
+xrl2 nl1 nl2 vss sky130_fd_pr__res_high_po w=0.35 l=5016
+xrl3 nl2 nl3 vss sky130_fd_pr__res_high_po w=0.35 l=5016
+xrl4 nl3 vmidr vss sky130_fd_pr__res_high_po w=0.35 l=5016
 xcf1 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xcf2 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xcf3 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -48,4 +52,29 @@ xcf9 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.
 xcf10 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xcf11 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xcf12 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* fast start
+* About 1 nA from the reference charges 12.5 pF of gate, and the filter resistor
+* stays shorted until the timer passes the inverter threshold, 2.3 to 5 ms after
+* power-up. Without it vmidr would need about 15 ms to come within 1 mV at ff_hot.
+xmtn tn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtd tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtp timer tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xct1 vss timer vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xct2 vss timer vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmfp fast timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfn fast timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* lvt, since the gate rises only 0.54 of the supply above vmidr
+xmsw vdiv fast vmidr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vmid decoupling, 51 pF of gate
+* Behind the isolating resistor of the buffer, a 10 pF adc sample would
+* otherwise pull vmid down by 0.38 V.
+xcm1 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcm2 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcm3 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcm4 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcm5 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcm6 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcm7 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 .ends bias_core
