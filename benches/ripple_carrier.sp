@@ -20,7 +20,7 @@ meas tran vout avg vdiff from=3m to=5m
 set dark = $&vout
 
 * dark, 20 mV at 20 khz in phase with the reference edge
-* the fixture's supply source is set to 100 khz, so its sine is replaced after each reset
+* The fixture's supply source runs at 100 khz, so its sine is replaced after each reset.
 reset
 alter @vdd[sin] = [ $supplyv 20m 20k 0 0 0 ]
 tran 20n 5m 0 100n
@@ -30,8 +30,10 @@ meas tran vout avg vdiff from=3m to=5m
 set r0 = $&vout
 
 * dark, ripple in quadrature
+* The sine is delayed by a quarter period rather than given a 90 degree phase, so
+* that it starts at the supply's mean and the operating point is not taken at its peak.
 reset
-alter @vdd[sin] = [ $supplyv 20m 20k 0 0 90 ]
+alter @vdd[sin] = [ $supplyv 20m 20k 12.5u 0 0 ]
 tran 20n 5m 0 100n
 let vdiff = v(out) - v(vmid)
 let vout = 1e9

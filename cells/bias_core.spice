@@ -31,41 +31,25 @@ xmol ibl vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps
 
 * mid-rail divider
 * 0.46 of the supply rather than half, for output headroom at 1.62 V
-xrd1 vdd vdiv vss sky130_fd_pr__res_high_po w=0.35 l=1083
-xrd2 vdiv vss vss sky130_fd_pr__res_high_po w=0.35 l=922
+xrd1 vdd vdiv vss sky130_fd_pr__res_high_po w=0.35 l=6500
+xrd2 vdiv vss vss sky130_fd_pr__res_high_po w=0.35 l=5540
 
-* low-pass filter, 20 Mohm into 88 pF of gate, 72 to 115 Hz over the corners
+* two-pole low-pass filter, 3 Mohm of divider into 66 pF, then 12 Mohm into 15 pF
+* Two poles, 370 to 590 Hz at -3 dB over the corners, rather than one below 150 Hz.
+* vmid then recovers from a supply step within about 1 ms, and 20 khz is still cut by 52 dB or more.
 * mos gate rather than mim because the area is five times smaller and the node sits above vt
-xrl1 vdiv nl1 vss sky130_fd_pr__res_high_po w=0.35 l=5016
-xrl2 nl1 nl2 vss sky130_fd_pr__res_high_po w=0.35 l=5016
-xrl3 nl2 nl3 vss sky130_fd_pr__res_high_po w=0.35 l=5016
-xrl4 nl3 vmidr vss sky130_fd_pr__res_high_po w=0.35 l=5016
-xcf1 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf2 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf3 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf4 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf5 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf6 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf7 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf8 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf9 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf10 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf11 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf12 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-
-* fast start
-* About 1 nA from the reference charges 12.5 pF of gate, and the filter resistor
-* stays shorted until the timer passes the inverter threshold, 2.3 to 5 ms after
-* power-up. Without it vmidr would need about 15 ms to come within 1 mV at ff_hot.
-xmtn tn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmtd tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtp timer tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xct1 vss timer vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xct2 vss timer vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmfp fast timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfn fast timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* lvt, since the gate rises only 0.54 of the supply above vmidr
-xmsw vdiv fast vmidr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcf1 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf2 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf3 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf4 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf5 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf6 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf7 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf8 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf9 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xrl vdiv vmidr vss sky130_fd_pr__res_high_po w=0.35 l=12040
+xcr1 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcr2 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * vmid decoupling, 51 pF of gate
 * Behind the isolating resistor of the buffer, a 10 pF adc sample would
