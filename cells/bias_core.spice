@@ -1,5 +1,5 @@
-* constant-gm reference, start-up, current sinks and mid-rail divider
-.subckt bias_core vdd vss vmidr ibt ibr ibb ibd ibl
+* constant-gm reference, start-up, current sinks, mid-rail divider and vmid decoupling
+.subckt bias_core vdd vss vmidr vmid ibt ibr ibb ibd ibl
 
 * beta multiplier
 * lvt pmos mirror, since a standard pfet diode leaves too little at 1.62 V and -40 C
@@ -30,22 +30,35 @@ xmod ibd vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps
 xmol ibl vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * mid-rail divider
-* 6.6 mohm each keeps the thevenin resistance high for the filter, 0.14 uA at 1.8 V
-xrd1 vdd vmidr vss sky130_fd_pr__res_high_po w=0.5 l=10638
-xrd2 vmidr vss vss sky130_fd_pr__res_high_po w=0.5 l=9062
+* 0.46 of the supply rather than half, for output headroom at 1.62 V
+xrd1 vdd vdiv vss sky130_fd_pr__res_high_po w=0.35 l=6500
+xrd2 vdiv vss vss sky130_fd_pr__res_high_po w=0.35 l=5540
 
-* filter capacitor, 100 pF of gate puts the pole near 480 Hz
+* two-pole low-pass filter, 3 Mohm of divider into 66 pF, then 12 Mohm into 15 pF
+* Two poles, 370 to 590 Hz at -3 dB over the corners, rather than one below 150 Hz.
+* vmid then recovers from a supply step within about 1 ms, and 20 khz is still cut by 52 dB or more.
 * mos gate rather than mim because the area is five times smaller and the node sits above vt
-xcf1 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf2 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf3 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf4 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf5 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf6 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf7 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf8 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf9 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf10 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf11 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf12 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf1 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf2 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf3 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf4 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf5 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf6 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf7 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf8 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf9 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xrl vdiv vmidr vss sky130_fd_pr__res_high_po w=0.35 l=12040
+xcr1 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcr2 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* vmid decoupling, 51 pF of gate
+* Behind the isolating resistor of the buffer, a 10 pF adc sample would
+* otherwise pull vmid down by 0.38 V.
+xcm1 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcm2 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcm3 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcm4 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcm5 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcm6 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcm7 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 .ends bias_core
