@@ -36,10 +36,10 @@ if $opv = 0
   let in_pa = 1e6
 end
 
-* thermal noise of the band-pass resistors, referred to the input
+* thermal noise of the band-pass and bias resistors, referred to the input
 * the core's own devices are renumbered on its extraction, so they are not read by name
 let silent = 0
-foreach r xf.xr1 xf.xr2a xf.xr2b xf.xr2c xf.xr2d xf.xop.xrz
+foreach r xf.xr1 xf.xr2a xf.xr2b xf.xr2c xf.xr2d xf.xop.xrz xb.xriso xb.xrfb xb.xbuf.xrz xb.xcore.xrs xb.xcore.xrd1 xb.xcore.xrd2 xb.xcore.xrl
   let body = onoise_r.{$r}.rbody_thermal
   let head = onoise_r.{$r}.rhead_thermal
   let rn = sqrt(body[0]^2 + head[0]^2)/gain*1e12
@@ -49,6 +49,10 @@ foreach r xf.xr1 xf.xr2a xf.xr2b xf.xr2c xf.xr2d xf.xop.xrz
   end
 end
 let silent_res = silent
+if silent gt 0
+  echo "a poly resistor makes no thermal noise, so the figure cannot be trusted"
+  let in_pa = 1e6
+end
 print in_pa silent_res
 .endc
 .end
