@@ -5,8 +5,8 @@
 .include cells/lpf.spice
 .include cells/fourel.spice
 
-.param ipk=100n ripple=0 phase=0
-vdd vdd 0 dc {vdd} sin({vdd} {ripple} 100k 0 0 {phase})
+.param ipk=100n ripple=0 delay=0
+vdd vdd 0 dc {vdd} sin({vdd} {ripple} 100k {delay} 0 0)
 xdut iin clk out vmid vdd 0 fourel
 
 * photodiode and its wire to the pad

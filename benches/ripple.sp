@@ -18,7 +18,7 @@ set dark = $&vout
 
 * dark, ripple in phase with the reference edge
 alterparam ripple=20m
-alterparam phase=0
+alterparam delay=0
 reset
 tran 20n 5m 0 100n
 let vdiff = v(out) - v(vmid)
@@ -26,7 +26,9 @@ meas tran vout avg vdiff from=3m to=5m
 set r0 = $&vout
 
 * dark, ripple in quadrature
-alterparam phase=90
+* a quarter-period delay rather than a 90 degree phase, so that the operating point
+* is taken at the supply's mean and vmid does not drift back during the average
+alterparam delay=2.5u
 reset
 tran 20n 5m 0 100n
 let vdiff = v(out) - v(vmid)
