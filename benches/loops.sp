@@ -48,6 +48,25 @@ ipdem 0 vinv dc 0 ac 0
 vplpf out outfb dc 0 ac 0
 iplpf 0 out dc 0 ac 0
 
+* wiring estimate, 0.1 fF per um of route as in benches/wires.inc
+cw_vt vt 0 20f
+cw_vb vb 0 30f
+cw_vinv vinv 0 10f
+cw_vd vd 0 20f
+cw_out out 0 20f
+cw_clk clk 0 40f
+cw_vmid vmid 0 100f
+cw_ibt ibt 0 15f
+cw_ibb ibb 0 35f
+cw_ibd ibd 0 55f
+cw_ibl ibl 0 75f
+cw_vmidr vmidr 0 20f
+cw_bpf_na xbpf.na 0 30f
+cw_bpf_inn xbpf.inn 0 30f
+cw_dem_inn xdem.inn 0 10f
+cw_lpf_na xlpf.na 0 40f
+cw_lpf_inn xlpf.inn 0 30f
+
 * adc sampling load on the output, adc and decoupling on vmid
 cout out 0 10p
 cl vmid 0 {cmid}

@@ -13,13 +13,22 @@ ROOT = Path(__file__).resolve().parent.parent
 WIRED = [
     ("benches/wires.inc", "benches/fourel_fixture.inc"),
     ("benches/tia_fixture.inc", "benches/tia_fixture.inc"),
+    ("benches/loops.sp", "benches/loops.sp"),
 ]
 
 
-def spice_lines(text):
+def spice_lines(text, deck=False):
+    """Netlist lines with continuations joined; a deck's title and control section are left out."""
     lines = []
-    for raw in text.splitlines():
+    control = False
+    for raw in text.splitlines()[1 if deck else 0:]:
         line = raw.split(";")[0].strip()
+        word = line.split()[0].lower() if line else ""
+        if word == ".control":
+            control = True
+        if control:
+            control = word != ".endc"
+            continue
         if not line or line.startswith("*"):
             continue
         if line.startswith("+") and lines:
@@ -40,12 +49,12 @@ def element_nodes(line):
     raise ValueError(f"unexpected element: {line}")
 
 
-def parse_netlist(text):
+def parse_netlist(text, deck=False):
     """Subcircuits as {name: (nodes, {instance: subcircuit})}, and the top level the same way."""
     subckts = {}
     top = (set(), {})
     current = top
-    for line in spice_lines(text):
+    for line in spice_lines(text, deck):
         word = line.split()[0].lower()
         if word == ".subckt":
             tokens = line.split()
@@ -78,7 +87,7 @@ def cell_library():
 
 def wire_nodes(path):
     nodes = []
-    for line in spice_lines((ROOT / path).read_text()):
+    for line in spice_lines((ROOT / path).read_text(), path.endswith(".sp")):
         name = line.split()[0].lower()
         if name.startswith("cw_"):
             nodes.append(element_nodes(line)[0][0])
@@ -88,7 +97,7 @@ def wire_nodes(path):
 @pytest.mark.parametrize("wires,fixture", WIRED)
 def test_every_wire_lands_on_a_net(wires, fixture):
     subckts = cell_library()
-    _, top = parse_netlist((ROOT / fixture).read_text())
+    _, top = parse_netlist((ROOT / fixture).read_text(), fixture.endswith(".sp"))
     nodes = wire_nodes(wires)
     assert nodes, f"{wires} has no wiring estimate"
     for node in nodes:
@@ -118,6 +127,14 @@ def test_misspelt_node_fails(path):
     subckts, top = parse_netlist(SAMPLE)
     with pytest.raises(KeyError):
         resolve(path, subckts, top)
+
+
+def test_deck_title_and_control_section_are_skipped():
+    deck = "loop bench\n" + SAMPLE + ".control\nset num_threads=1\nlet x = 1\n.endc\n.end\n"
+    subckts, top = parse_netlist(deck, deck=True)
+    resolve("xdut.x1.mid", subckts, top)
+    with pytest.raises(KeyError):
+        resolve("loop", subckts, top)
 
 
 def test_garbled_element_fails():
