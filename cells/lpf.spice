@@ -1,6 +1,6 @@
 * inverting multiple-feedback low-pass, gain -2, 500 Hz, q 0.71
 .subckt lpf in out fb vmid ib vdd vss
-xop vmid inn out ib vdd vss opamp
+xop vmid inn out ib vdd vss opamp_lp
 
 * 2 Mohm input resistor in four pieces
 * megohm values keep the capacitors near 250 pF in all

@@ -1,0 +1,38 @@
+* low-offset op-amp for the output low-pass
+.subckt opamp_lp inp inn out ib vdd vss
+
+* bias from the sink current at ib
+xmb1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb2 nb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb3 nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* input stage
+xmt tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* large pair in weak inversion for matching and flicker noise
+xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xm2 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* long loads in strong inversion, so that their gm is small against the pair's
+xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* output stage
+* m5 copies the loads and sits at their gate voltage, so o1 rests at d1.
+* Its current reaches the output device through two mirrors, which lets
+* m10 and m6 run in weak inversion with a low saturation voltage.
+xm5a n8 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm5b n8 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8 n8 n8 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm9 n10 n8 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm10 n10 n10 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm6a out n10 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm6b out n10 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm6c out n10 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm6d out n10 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm6e out n10 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm6f out n10 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm7 out nb vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* miller compensation with nulling resistor
+xrz o1 cz vss sky130_fd_pr__res_high_po w=1.41 l=56
+xcc cz out sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+.ends opamp_lp
