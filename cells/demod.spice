@@ -1,6 +1,6 @@
 * switched unity-gain demodulator
 .subckt demod in out inv fb clk vmid ib vdd vss
-xop vmid inn inv ib vdd vss opamp
+xop vmid inn inv ch chb ib vdd vss opamp_chop
 
 * equal 200 kohm pair sets the gain to -1
 * 2.85 um width keeps the pair matched over the poly width corners
@@ -12,5 +12,5 @@ xrf fb inn vss sky130_fd_pr__res_high_po w=2.85 l=1752
 xcin in inn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcf fb inn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-xsw in inv out clk vdd vss demod_sw
+xsw in inv out clk ch chb vdd vss demod_sw
 .ends demod
