@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design by readers who had only the specification, the plan and the locked limits (R1 to R12), and again later from the plan and the specification alone (S1 to S3). Each finding below carries the failing case, its severity, the fix taken into the design and the bench or run that covers it. A finding whose cover is a part not yet built is marked as such and has its row in ``signoff/pending``.
+The channel plan was reviewed before design by readers who had only the specification, the plan and the locked limits (R1 to R12), and again later from the plan and the specification alone (S1 to S3). The first channel in transistors was then reviewed from its netlists, operating points, waveforms, benches and faults (D1 to D9 for circuits and corners, E1 to E8 for bench measurements), and the revised plan was read once more (V1 to V5). Each finding below carries the failing case, its severity, the fix taken into the design and the bench or run that covers it. A finding whose cover is a part not yet built is marked as such and has its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The channel plan was reviewed before design by readers who had only the specific
    * - R2
      - The noise budget was computed with RF at 100 kOhm. At ss_cold RF is 83 kOhm, so 120 nV/rtHz of op-amp noise alone reached 1.5 pA/rtHz, and the band-pass had no allocation.
      - serious
-     - TIA input pair large and in weak inversion (25 to 29 nV/rtHz at 20 kHz), band-pass R1 of 100 kOhm.
+     - TIA input pair large and in weak inversion, loads 8/4 (op-amp 15.7 to 23.3 nV/rtHz at 20 kHz, ``tia_dev`` on the schematic), band-pass R1 of 100 kOhm.
      - ``tia_noise`` (row input_noise), all corners
    * - R3
      - The ripple budget used the band-pass rejection at tt. At ss_cold the band-pass passes more of 100 kHz and the vmid filter is faster, so the allocations summed past 1 nA.
@@ -30,8 +30,8 @@ The channel plan was reviewed before design by readers who had only the specific
    * - R4
      - The TIA stability rule scaled the op-amp GBW with 1/RC as if the photodiode scaled too. At ss_cold the feedback factor is 0.136 and a second pole at 4 MHz gives 51 to 53 degrees.
      - serious
-     - TIA op-amp second pole above 17 MHz at every corner with 1 pF of wiring estimate on the input.
-     - ``tia_loop`` (row tia_phase_margin), all corners, schematic until the core is drawn
+     - TIA op-amp second pole at 18.7 MHz at ss_cold and 13.3 MHz at ff_hot on the extracted core, with 1 pF of wiring estimate on the input.
+     - ``tia_loop`` (row tia_phase_margin), all corners, extracted core
    * - R5
      - A dead bias passed the start-up row, because the current stays within 2 % of its own final leakage value and a failed measure kept the previous value.
      - serious
@@ -46,12 +46,12 @@ The channel plan was reviewed before design by readers who had only the specific
      - Full scale at the highest-gain crossing puts the output 0.12 V from vdd, beyond the planned linear range of the output stage.
      - serious
      - Output stage checked to 1.50 V at 1.62 V.
-     - ``fullscale`` (row full_scale) in CI; the crossing run is not built yet
+     - ``fullscale`` (row full_scale) in CI and at the crossings (``make crossings``)
    * - R8
      - Ambient photocurrent saturates the TIA near 5 uA at 1.62 V, and a model-only reserve figure would pass while the transistors clip.
      - serious
-     - 5 uA stated as the ambient limit. The TIA output reaches vmid + 0.62 V at ss_cold (``tia_dev``).
-     - ambient bench and model are not built yet
+     - 5 uA stated as the ambient limit, with its own bench.
+     - ``ambient`` at the three corners and the crossings (``make ambient``); the model is not built yet
    * - R9
      - A narrow RF spreads by -1.93 dB and +1.94 dB over the corners, leaving 0.06 dB of the 2 dB row.
      - minor
@@ -66,7 +66,7 @@ The channel plan was reviewed before design by readers who had only the specific
      - CF near 4 pF cannot be one MIM unit from the layout generator.
      - minor
      - CF is four parallel 22.2 um units.
-     - LVS of tia_core, not built yet
+     - LVS of tia_core
    * - R12
      - The plan gave the poly temperature coefficient as +0.5 %/K instead of +0.05 %/K.
      - minor
@@ -87,3 +87,113 @@ The channel plan was reviewed before design by readers who had only the specific
      - minor (stretch row)
      - Open. Confirmed on transistors (-2.12 % at ff_hot). Moving the centre up costs the binding DC output row at ss_cold (doc/notes/reserve-clipping.md).
      - ``reserve`` (project stretch row reserve_transistors); listed in ``signoff/pending``
+   * - D1
+     - Output offset -26.6 to +23.6 nA at 3 sigma against 5 nA, from 3 Vos of the low-pass op-amp and 2 Vos of the inverter (sigma 3.0 mV and 2.6 mV, led by 4/1 lvt loads). Their flicker gave about 14 pA/rtHz at 1 Hz referred to the input.
+     - serious
+     - Inverter op-amp chopped at half the reference frequency from a toggle stage in demod_sw, changing while clk is high. Low-pass op-amp of its own, with a large weak-inversion pair, long loads and a mirror-fed output stage. Now -2.44 to +3.04 nA (doc/notes/output-offset.md). The low-pass op-amp's flicker, about 4.2 pA rms in 0.1 to 10 Hz at the input, is estimated but not yet held to a row.
+     - ``offset`` (row output_offset, 30 samples at tt)
+   * - D2
+     - 20 mV of supply ripple at the 20 kHz carrier reached the input through vmid and the photodiode's 20 pF (0.79 nA at ss_cold).
+     - minor
+     - vmid stays supply-referenced. A single pole below 150 Hz with a timed fast start was built first and made the quadrature case of ``ripple`` drift (1.02 nA at ff_hot, doc/notes/vmid-filter-step.md), so the divider feeds a two-pole filter (3 MOhm into 66 pF, 12 MOhm into 15 pF) that cuts 20 kHz by 52 dB at ss_cold and settles without a fast start. The rest of the carrier ripple comes from the supply rejection of the TIA and band-pass op-amps.
+     - ``ripple_carrier`` (project row carrier_ripple) and ``vmid_settle`` (project row vmid_settling), all corners
+   * - D3
+     - vmid buffer margin 54, 42 and 25 degrees at 10, 20 and 100 pF on vmid (ss_cold).
+     - serious
+     - 713 Ohm isolating resistor, feedback from vmid through 200 kOhm and from the op-amp output through 10 pF, and 51 pF of gate on vmid. Stated load 10 pF to 1 nF.
+     - ``loops`` at seven loads from 10 pF to 1 nF with probes at the op-amp output and at the pin (rows vmid_phase_margin and vmid_max_load); ``vmid_kick`` at 10 pF and 1 nF (row vmid_adc_load)
+   * - D4
+     - At 500 nA on 1.62 V, -40 C with high passives the output reached 1.536 V, the low-pass output device was in triode and the band-pass output device had no saturation margin.
+     - serious
+     - vmid at 0.46 of the supply. Shared op-amp loads 16/2 and output device 32/1. Low-pass op-amp with a mirror-fed output stage in weak inversion. On that crossing the band-pass output devices keep 128 mV and 89 mV of margin and the low-pass output pmos 70 mV (doc/notes/output-headroom.md).
+     - ``fullscale`` (row full_scale), all corners and the crossings record
+   * - D5
+     - Crossings and ambient light were not run.
+     - serious
+     - ``make crossings`` runs every row's bench at six crossings and ``make ambient`` runs the ambient bench at the three corners and the crossings, each with its record (doc/crossings.md).
+     - crossings and ambient records
+   * - D6
+     - Only the TIA input carried a wiring estimate.
+     - serious
+     - 0.1 fF per um on every net between blocks and on the long nets inside them, with the lengths in the README. A test resolves each estimate's node, because ngspice leaves a misspelt one floating.
+     - every channel, TIA and loop bench; ``make test``
+   * - D7
+     - Undrawable sizes in tia_core (Rz 1 um wide, MIM above 30 um) and unfingered devices.
+     - minor
+     - tia_core resized to the generators' widths and fingered, then drawn. The devices of the other cells that the generators cannot draw yet are listed in doc/notes/undrawable-sizes.md.
+     - DRC and LVS of tia_core (``signoff/tia_core.toml``)
+   * - D8
+     - The TIA and band-pass op-amps' 4/1 lvt loads led their noise at 20 kHz.
+     - minor
+     - TIA loads 8/4 in fingers (5.1 against 13.4 nV/rtHz each at tt), shared op-amp loads 16/2. The loop gain at 20 kHz was kept (doc/notes/tia-core-sizing.md).
+     - ``tia_noise`` (row input_noise), ``tia_ac`` (row transimpedance)
+   * - D9
+     - The start-up fault patch applied only with fuzz, and two faults covered 2 of 15 rows.
+     - minor
+     - Patch regenerated. Three faults added: the demodulator's inputs swapped (dc_output), the low-pass Miller capacitor drawn at half its side (lpf_phase_margin) and one RF via left out of the drawn core (lvs). Shorting the low-pass phase-lead resistor was tried first and moved the margin only from 69 to 66 degrees with the new low-pass op-amp, so it was not kept.
+     - faults of both configurations
+   * - E1
+     - ``fullscale`` takes no dark run, so offset reads as nonlinearity (-10.5 % on one mismatch sample).
+     - serious
+     - Open, listed in ``signoff/pending``.
+     - none yet
+   * - E2
+     - ``ripple``, ``vmid_kick`` and ``offset`` divide by any positive gain.
+     - serious
+     - ``vmid_kick`` and ``ripple_carrier`` print a failing figure unless the gain lies within 6 dB of 1.273 mV/nA. ``ripple`` and ``offset`` are open and listed.
+     - ``vmid_kick``, ``ripple_carrier``
+   * - E3
+     - ``vmid_kick`` samples vmid at one instant, 5 us after the rising edge.
+     - serious
+     - Open, listed.
+     - none yet
+   * - E4
+     - ``tia_loop`` reads the margin at the first fall with no phase normalisation.
+     - minor
+     - Open, listed.
+     - none yet
+   * - E5
+     - ``startup`` lists tlast in may_fail, and ff_hot starts from leakage with the start-up device open.
+     - minor
+     - Open, listed. The start-up fault is caught at tt and ss_cold.
+     - fault ``startup_open``
+   * - E6
+     - Benches with no row back figures of this review.
+     - minor
+     - ``tia_dev`` moved out of CI to ``sweeps/crossings.toml``, since it reads devices by name. The others are open and listed.
+     - none yet
+   * - E7
+     - ``loops`` lacked the 1 pF wire estimate on iin.
+     - minor
+     - Added, with the other wiring estimates.
+     - ``loops``
+   * - E8
+     - Mismatch reaches only the offset bench.
+     - minor
+     - Open, listed.
+     - none yet
+   * - V1
+     - Cutting the TIA compensation capacitor raises its margin, so that fault would not be caught, and a schematic patch never reaches the drawn core.
+     - serious
+     - Faults moved to the demodulator inputs and the low-pass Miller capacitor. The drawn core's fault patches its layout script.
+     - faults
+   * - V2
+     - A chopped low-pass op-amp would put about 2 Vos at the chopping frequency on the output pin.
+     - serious
+     - The low-pass op-amp is sized for offset, not chopped, so the output carries no chopping ripple.
+     - ``offset``
+   * - V3
+     - A vmid load tested only at its ends misses the mid-range dip of an isolated buffer.
+     - serious
+     - Seven loads from 10 pF to 1 nF at every corner.
+     - ``loops``
+   * - V4
+     - A vss-referenced vmid breaks the swing budget.
+     - serious
+     - vmid stays supply-referenced, at 0.46 of the supply for output headroom.
+     - ``fullscale``, ``ripple_carrier``
+   * - V5
+     - The second round of work held four redesigns, bench fixes and a drawn core at once.
+     - serious
+     - Bench fixes E1 to E8 are left to the model and datasheet work, except where a new bench needed the same guard.
+     - none needed
