@@ -20,7 +20,7 @@ def load_limits(config_paths):
         include = data.get("include", [])
         pending.extend([include] if isinstance(include, str) else include)
         for spec in data.get("spec", []):
-            limits[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""))
+            limits[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""), spec.get("corners"))
     return limits
 
 
@@ -56,7 +56,7 @@ def table(values, limits, corners):
     for name in names:
         if name not in limits:
             raise KeyError(f"row {name} has no limits in the configuration")
-        low, high, unit = limits[name]
+        low, high, unit, bound = limits[name]
         cells = []
         for corner in corners:
             if (name, corner) not in found:
@@ -65,7 +65,9 @@ def table(values, limits, corners):
                 continue
             value, netlist = found[(name, corner)]
             text = f"{value:.4g}"
-            if missed(value, low, high):
+            if bound is not None and corner not in bound:
+                text += " (not bound here)"
+            elif missed(value, low, high):
                 text += " (missed)"
                 misses.append((name, corner, value))
             cells.append(text)

@@ -6,7 +6,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import record_sweep  # noqa: E402
 
-LIMITS = {"gain": (98.0, 102.0, "dB"), "margin": (45.0, None, "deg")}
+LIMITS = {"gain": (98.0, 102.0, "dB", None), "margin": (45.0, None, "deg", None),
+          "current": (None, 500.0, "uA", ["tt"])}
 
 
 def test_marks_only_values_outside_limits():
@@ -46,3 +47,10 @@ def test_missing_or_garbled_values_fail(tmp_path):
     garbled.write_text("row,where,value,unit,netlist\ngain,a,nan-ish,dB,schematic\n")
     with pytest.raises(ValueError):
         record_sweep.read_values(garbled)
+
+
+def test_row_bound_at_other_corners_is_not_a_miss():
+    values = [("current", "tt", 510.0, "schematic"), ("current", "hot", 520.0, "schematic")]
+    lines, misses = record_sweep.table(values, LIMITS, ["tt", "hot"])
+    assert misses == [("current", "tt", 510.0)]
+    assert "520 (not bound here)" in lines[2]

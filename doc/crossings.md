@@ -1,0 +1,50 @@
+# Crossings and ambient light
+
+CI signs the channel off at tt, ss_cold and ff_hot. The runs below take every row's bench to the crossings of process, supply, temperature and passives that those three corners leave out. They take too long for CI and are recorded here, failures included. The tables were written by scripts/record_sweep.py from the runs of `make crossings` and `make ambient` on this revision (`signoff sim`, the channel's schematic with the extracted TIA core), and are copied here unchanged.
+
+| crossing | process | supply | temperature | passives |
+|---|---|---|---|---|
+| ss_cold_hipass | ss | 1.62 V | -40 C | res high, cap high |
+| ff_hot_lowv_lopass | ff | 1.62 V | 125 C | res low, cap low |
+| tt_cold_lowv_maxgain | tt | 1.62 V | -40 C | res high, cap low (highest channel gain at the lowest supply) |
+| tt_hot_highv_lopass | tt | 1.98 V | 125 C | res low, cap low |
+| tt_cold | tt | 1.8 V | -40 C | typical |
+| tt_hot | tt | 1.8 V | 125 C | typical |
+
+Rows that the specification binds at the typical corner only (supply_current, dc_output_typical) are printed at the crossings for reference and marked where they do not bind.
+
+## Rows at the crossings
+
+| row | limit | ss_cold_hipass | ff_hot_lowv_lopass | tt_cold_lowv_maxgain | tt_hot_highv_lopass | tt_cold | tt_hot |
+|---|---|---|---|---|---|---|---|
+| transimpedance | at least 98, at most 102 dBohm | 100.8 | 99.14 | 100.9 | 99.11 | 99.73 | 100.5 |
+| input_noise | at most 1.5 pA/rtHz | 0.5941 | 0.8666 | 0.5936 | 0.8646 | 0.6291 | 0.7929 |
+| tia_phase_margin | at least 55 deg | 67.88 | 64.23 | 64.4 | 65.86 | 67.12 | 67.68 |
+| dc_output | at least -3.5, at most 3.5 dB | -0.5773 | -0.623 | 1.242 | -0.6609 | 0.2078 | 0.5354 |
+| supply_ripple | at most 1 nA | 0.4619 | 0.4037 | 0.3888 | 0.3669 | 0.3642 | 0.3692 |
+| supply_current | at most 500 uA | 208.5 (not bound here) | 411.8 (not bound here) | 209.4 (not bound here) | 454.3 (not bound here) | 260.9 (not bound here) | 368.1 (not bound here) |
+| dc_output_typical | at least -1, at most 1 dB | -0.5773 (not bound here) | -0.623 (not bound here) | 1.242 (not bound here) | -0.6609 (not bound here) | 0.2078 (not bound here) | 0.5354 (not bound here) |
+| full_scale | at least -2, at most 2 % | -0.02334 | -0.3256 | -0.1228 | -0.2345 | -0.1178 | -0.2217 |
+| bpf_phase_margin | at least 45 deg | 77.2 | 70.12 | 70.49 | 58.65 | 67.8 | 63.04 |
+| demod_phase_margin | at least 45 deg | 94.25 | 89.78 | 94.8 | 92.69 | 96.62 | 95.33 |
+| lpf_phase_margin | at least 45 deg | 75.25 | 62.14 | 70.19 | 63.46 | 70.98 | 67.47 |
+| vmid_phase_margin | at least 45 deg | 63.73 | 60.34 | 62.79 | 64.68 | 64.89 | 65 |
+| startup | at most 20 us | 2.833 | 1.962 | 0.279 | 2.551 | 1.929 | 2.765 |
+| vmid_adc_load | at most 1 nA | 0.3511 | 0.06523 | 0.2042 | 0.07265 | 0.2227 | 0.2066 |
+| carrier_ripple | at most 1 nA | 0.7569 | 0.4495 | 0.513 | 0.3939 | 0.4994 | 0.5108 |
+| vmid_max_load | at least 45 deg | 70.43 | 67.07 | 66.74 | 67.13 | 68.9 | 69.23 |
+| vmid_settling | at most 10 ms | 1.998 | 1.817 | 2.081 | 1.893 | 1.945 | 2.145 |
+
+Every value lies within its row's limits.
+
+## Ambient light
+
+The `ambient` bench adds 5 uA of DC photocurrent to the 100 nA signal and compares the DC output with a dark run of the same signal in the same deck. It also sweeps the ambient current to find where the TIA input leaves vmid by 1 mV, and reads the TIA output's distance to the supply at 5 uA. It was run at the three CI corners and at every crossing. The least headroom, and so the ambient case, is at tt_cold_lowv_maxgain (321 mV), where the output moves by -0.07 %.
+
+| row | limit | tt | ss_cold | ff_hot | ss_cold_hipass | ff_hot_lowv_lopass | tt_cold_lowv_maxgain | tt_hot_highv_lopass | tt_cold | tt_hot |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ambient_shift | at least -2, at most 2 % | -0.03167 | -0.01293 | -0.1786 | -0.07808 | -0.2228 | -0.07081 | -0.02543 | -0.01304 | -0.1359 |
+| ambient_limit | at least 5 uA | 8.693 | 9.538 | 7.721 | 7.247 | 8.042 | 7.213 | 10.21 | 9.135 | 7.912 |
+| ambient_headroom | at least 100 mV | 471.1 | 461.6 | 461.1 | 323.6 | 418.9 | 321.3 | 615.2 | 485.4 | 440.1 |
+
+Every value lies within its row's limits.
