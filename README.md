@@ -11,28 +11,34 @@ Fourel is an optical lock-in receiver channel for SKY130 with 1.8 V devices. It 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/fourel.toml` on the schematic netlists (no block is drawn yet), and each row names the bench that made it. An empty cell is a corner that the row does not bind. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, low passives) and ff_hot (ff, 1.98 V, 125 °C, high passives).
+Every channel figure below comes from one run of `make check` (`signoff run signoff/fourel.toml` and `signoff run signoff/tia_core.toml`) on a clean clone of this revision, and each row names the bench that made it. Rows marked extracted were simulated on the drawn TIA core's capacitance extraction with every other block as its schematic, the rest on the schematics with the wiring estimate below. An empty cell is a corner that the row does not bind. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, low passives) and ff_hot (ff, 1.98 V, 125 °C, high passives). The same rows at six crossings of these ranges, and the ambient-light runs, are in doc/crossings.md.
 
-| row | limit | bench | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| transimpedance | 98 to 102 dBΩ | tia_ac | 99.98 | 98.31 | 101.64 |
-| input_noise | ≤ 1.5 pA/√Hz | tia_noise | 0.74 | 0.77 | 0.74 |
-| tia_phase_margin | ≥ 55° | tia_loop | 68.7 | 65.0 | 71.9 |
-| dc_output | ±3.5 dB | channel | +0.29 | −2.18 | −1.11 |
-| dc_output_typical | ±1 dB at tt | channel | +0.29 |  |  |
-| supply_ripple | ≤ 1 nA | ripple | 0.34 | 0.41 | 0.42 |
-| supply_current | ≤ 500 µA at tt | channel | 317 |  |  |
-| full_scale | ±2 % | fullscale | 0.02 | 0.20 | 0.15 |
-| bpf_phase_margin | ≥ 45° | loops | 103.6 | 107.7 | 100.8 |
-| demod_phase_margin | ≥ 45° | loops | 100.3 | 98.2 | 103.6 |
-| lpf_phase_margin | ≥ 45° | loops | 82.2 | 78.5 | 87.5 |
-| vmid_phase_margin | ≥ 45° | loops | 57.6 | 54.0 | 63.0 |
-| startup | ≤ 20 µs | startup | 0.96 | 4.03 | 1.69 |
-| vmid_adc_load (own row) | ≤ 1 nA | vmid_kick | 0.64 | 0.36 | 0.89 |
-| model_agreement | ≤ 5 % at tt | model | not built |  |  |
-| dynamic_reserve (stretch) | ≤ 1 % | model | not built |  |  |
-| reserve_transistors (own stretch row) | ±1 % | reserve | −0.08 | +0.29 | −2.12 (missed) |
-| output_offset (stretch) | ±5 nA at 3σ | offset, 30 samples at tt | −26.6 to +23.6 (missed) |  |  |
+| row | limit | bench | netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| transimpedance | 98 to 102 dBΩ | tia_ac | extracted | 99.98 | 98.31 | 101.64 |
+| transimpedance, core alone | 98 to 102 dBΩ | tia_core_ac | extracted | 99.98 | 98.31 | 101.64 |
+| input_noise | ≤ 1.5 pA/√Hz | tia_noise | extracted | 0.71 | 0.70 | 0.74 |
+| tia_phase_margin | ≥ 55° | tia_loop | extracted | 67.3 | 63.0 | 70.7 |
+| dc_output | ±3.5 dB | channel | schematic | +0.36 | −2.12 | −1.03 |
+| dc_output_typical | ±1 dB at tt | channel | schematic | +0.36 |  |  |
+| supply_ripple (100 kHz) | ≤ 1 nA | ripple | schematic | 0.36 | 0.47 | 0.46 |
+| supply_current | ≤ 500 µA at tt | channel | schematic | 305 |  |  |
+| full_scale | ±2 % | fullscale | schematic | −0.15 | −0.03 | −0.34 |
+| bpf_phase_margin | ≥ 45° | loops | schematic | 66.8 | 75.0 | 60.3 |
+| demod_phase_margin | ≥ 45° | loops | schematic | 94.9 | 87.5 | 98.8 |
+| lpf_phase_margin | ≥ 45° | loops | schematic | 68.7 | 68.6 | 69.8 |
+| vmid_phase_margin, worst of 10 pF to 1 nF | ≥ 45° | loops | schematic | 63.7 | 60.6 | 69.0 |
+| startup | ≤ 20 µs | startup | schematic | 2.98 | 2.17 | 0.38 |
+| carrier_ripple (20 kHz, own row) | ≤ 1 nA | ripple_carrier | schematic | 0.49 | 0.48 | 0.67 |
+| vmid_settling (own row) | ≤ 10 ms | vmid_settle | schematic | 2.01 | 1.49 | 2.64 |
+| vmid_max_load, 1 nF (own row) | ≥ 45° | loops | schematic | 69.0 | 66.3 | 71.3 |
+| vmid_adc_load (own row) | ≤ 1 nA | vmid_kick | schematic | 0.19 | 0.05 | 0.48 |
+| output_offset (stretch) | ±5 nA at 3σ | offset, 30 samples at tt | schematic | −2.44 to +3.04 |  |  |
+| reserve_transistors (own stretch row) | ±1 % | reserve | schematic | +0.06 | +0.34 | −1.05 (missed) |
+| model_agreement | ≤ 5 % at tt | model | model | not built |  |  |
+| dynamic_reserve (stretch) | ≤ 1 % | model | model | not built |  |  |
+
+The drawn TIA core passes DRC and LVS with zero errors (tia_core.area_um2 = 18374), and its planted layout fault fails LVS. The four circuit faults (start-up device open, band-pass R1 at half value, demodulator inputs swapped, low-pass Miller capacitor at a quarter of its value) each fail their row. The channel's verdict is SIGNOFF OPEN, with model_agreement the only failing item, and the core's is SIGNOFF PASS. signoff's table names every row of the channel's configuration "schematic", although each run's netlist holds the extracted core wherever tia_core is instantiated. The rows marked extracted above were read from those netlists.
 
 Rows not built, and rows missed at some corner, stand in `signoff/pending` with their best figure.
 
@@ -40,31 +46,49 @@ Rows not built, and rows missed at some corner, stand in `signoff/pending` with 
 
 | cell | file | contents |
 |---|---|---|
-| bias_core | cells/bias_core.spice | beta multiplier with a res_high_po source resistor, start-up, five current sinks, vmid divider with a 480 Hz filter |
-| opamp | cells/opamp.spice | two-stage Miller op-amp, nfet_01v8_lvt input pair, used by the vmid buffer, band-pass, inverter and low-pass |
-| tia_core | cells/tia_core.spice | TIA op-amp, RF of 100 kΩ (res_high_po, 2.85 µm wide) and CF of 4 pF (four MIM units) |
-| demod_sw | cells/demod_sw.spice | non-overlapping clock driver and two lvt transmission gates |
-| bias | cells/bias.spice | bias_core and the vmid follower |
+| bias_core | cells/bias_core.spice | beta multiplier with a res_high_po source resistor, start-up, five current sinks, vmid divider at 0.46 of the supply with a two-pole filter (-3 dB near 460 Hz), 51 pF of gate on vmid |
+| opamp | cells/opamp.spice | two-stage Miller op-amp, nfet_01v8_lvt input pair, for the vmid buffer and the band-pass |
+| opamp_chop | cells/opamp_chop.spice | the same two-stage op-amp with its input gates and mirror chopped, for the demodulator inverter |
+| opamp_lp | cells/opamp_lp.spice | low-offset op-amp for the low-pass, large weak-inversion pair and a mirror-fed output stage |
+| tia_core | cells/tia_core.spice, layout/tia_core.tcl | TIA op-amp, RF of 100 kΩ (four res_high_po strips, 2.85 µm wide) and CF of 4 pF (four MIM units); drawn |
+| demod_sw | cells/demod_sw.spice | non-overlapping clock driver, divide-by-two chopper clock and two lvt transmission gates |
+| bias | cells/bias.spice | bias_core and the vmid buffer behind a 713 Ω isolating resistor |
 | bpf | cells/bpf.spice | inverting multiple-feedback band-pass, 18 kHz, Q 0.78, centre gain 10.7 |
-| demod | cells/demod.spice | unity inverter and demod_sw |
+| demod | cells/demod.spice | chopped unity inverter and demod_sw |
 | lpf | cells/lpf.spice | inverting multiple-feedback low-pass, gain −2, 500 Hz, Q 0.71 |
 | fourel | cells/fourel.spice | the channel, ports `iin clk out vmid vdd vss` |
 
-Every feedback amplifier brings out its op-amp output and the far end of its feedback network as two ports, which the level above joins. The loop benches break that joint with a Tian probe. The design review and its cover are in doc/design_review.rst, and design failures met on the way are in doc/notes/.
+Every feedback amplifier brings out its op-amp output and the far end of its feedback network as two ports, which the level above joins. The loop benches break that joint with a Tian probe. The vmid buffer has a second, inner loop through its isolating resistor, which `loops` opens with a second probe. The design review and its cover are in doc/design_review.rst, and design failures met on the way are in doc/notes/.
 
-## Use
+The TIA core is drawn from the kit's Magic device generators by layout/tia_core.tcl (`make layout` writes build/gds/tia_core.gds). It measures 81.6 µm by 225.1 µm (tia_core.area_um2 = 18374), with the input pair in common centroid between dummies, the mirror interdigitated, RF as four strips between dummy strips and CF and Cc as parallel MIM units. doc/tia_core_layout.png is drawn from the GDS by scripts/plot_layout.py (`make layout-png`). The other cells are still schematics, and doc/notes/undrawable-sizes.md lists their devices that the generators cannot draw yet.
 
-The output is read against `vmid`. The ADC may sample `vmid` with up to 10 pF once per reference period (bench `vmid_kick`). The reference clock must be high while the modulated light is on.
+## Signal interface
+
+| pin | direction | level and load |
+|---|---|---|
+| iin | input | photodiode cathode, photodiode up to 20 pF to vss with its wire, ambient photocurrent up to 5 µA |
+| clk | input | reference clock, 0 to vdd, high while the modulated light is on, bench source 1 kΩ with 10 ns edges |
+| out | output | vmid + 1.273 mV per nA of peak photocurrent in phase with clk, read against vmid, up to 10 pF of ADC sampling load |
+| vmid | output | 0.46 vdd, any load from 10 pF to 1 nF, sampled by the ADC with up to 10 pF once per reference period |
+| vdd, vss | supply | 1.62 V to 1.98 V, −40 °C to 125 °C |
+
+The output is read against `vmid`, which sits at 0.46 of the supply so that the output keeps its saturation margin at full scale on 1.62 V. The channel has no chopping ripple on `out`. The inverter's chopper runs at half the reference frequency and its residue is averaged by the 500 Hz low-pass.
+
+## Wiring estimate
+
+Schematic benches load every net between blocks, and the long nets inside the filter blocks, with 0.1 fF per µm of route, the kit's met2 capacitance to substrate (about 0.08 fF/µm at minimum width) rounded up for neighbours. The lengths assume the blocks in a row in signal order with the bias block at one end: 200 µm for vt and vd, 300 µm for vb, 100 µm for the inverter output, 400 µm for clk, 200 µm for out, 1000 µm for vmid, 150, 350, 550 and 750 µm for the bias lines of the TIA, band-pass, demodulator and low-pass, 200 µm for the vmid filter node, 300 µm for the band-pass summing and coupling nodes, 100 µm for the inverter's summing node, and 300 µm and 400 µm for the low-pass summing and shunt nodes. The photodiode's wire to the pad is 1 pF. The drawn TIA core carries its extracted capacitance instead. benches/wires.inc holds the channel's estimate, and `make test` checks that each estimate lands on a real net.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges the benches against the specification's locked rows in `signoff/fourel.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each row not yet met with its best figure and each part not yet built.
+The project needs the `signoff` command, which judges the benches against the specification's locked rows in `signoff/fourel.limits.toml` and `signoff/tia_core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each row not yet met with its best figure and each part not yet built.
 
 Two commands do the whole set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make sim` | installs what is missing, then simulates the channel at tt and prints its DC output error and supply current |
-| `make check` | installs what is missing, runs `signoff run signoff/fourel.toml` whole and prints `signoff/pending` (this is what CI runs) |
+| `make sim` | installs what is missing, draws the TIA core, then simulates the channel at tt and prints its DC output error and supply current |
+| `make check` | installs what is missing, runs the tests, draws the TIA core, runs `signoff run` whole on `signoff/tia_core.toml` and `signoff/fourel.toml`, and prints `signoff/pending` (this is what CI runs) |
 
-The PDK must be installed under `$PDK_ROOT` (sky130A), with ngspice on the path.
+Sweeps too long for CI are make targets whose results are recorded in doc/crossings.md: `make crossings` runs every row's bench at six crossings of process, supply, temperature and passives, and `make ambient` runs the 5 µA ambient bench at the three corners and the crossings.
+
+The PDK must be installed under `$PDK_ROOT` (sky130A), with ngspice and Magic on the path.
