@@ -8,16 +8,25 @@ iamb iin 0 dc {iamb}
 set num_threads=1
 save v(out) v(vmid) v(vdd) v(iin) v(xdut.vt)
 
-* ambient current at which the tia input leaves vmid by 1 mV
+* ambient current at which the tia input moves 1 mV from where it sits in the dark
+* The op-amp's own offset puts the input a few mV off vmid, so the move is read from the dark point.
 alterparam ipk=0
 reset
 dc iamb 0 12u 0.05u
-let err = abs(v(iin) - v(vmid))
+let offset = v(iin) - v(vmid)
+let offset0 = offset[0]
+let err = abs(offset - offset0)
 let limit = 0
 meas dc limit when err=1m rise=1
+
+* no crossing in the sweep means at least 12 uA, unless the tia is dead in the dark
 let limit_ua = limit*1e6
 if limit = 0
   let limit_ua = 12
+end
+if abs(offset0) gt 20m
+  echo "tia input is off vmid with no ambient light"
+  let limit_ua = 0
 end
 set limitv = $&limit_ua
 
