@@ -39,12 +39,12 @@ Every value lies within its row's limits.
 
 ## Ambient light
 
-The `ambient` bench adds 5 uA of DC photocurrent to the 100 nA signal and compares the DC output with a dark run of the same signal in the same deck. It also sweeps the ambient current to find where the TIA input leaves vmid by 1 mV, and reads the TIA output's distance to the supply at 5 uA. It was run at the three CI corners and at every crossing. The least headroom, and so the ambient case, is at tt_cold_lowv_maxgain (321 mV), where the output moves by -0.07 %.
+The `ambient` bench adds 5 uA of DC photocurrent to the 100 nA signal and compares the DC output with a dark run of the same signal in the same deck. It also sweeps the ambient current to find where the TIA input has moved 1 mV from where it sits in the dark (the op-amp's own offset puts it a few mV off vmid), and reads the TIA output's distance to the supply at 5 uA. It was run at the three CI corners and at every crossing. The least headroom, and so the ambient case, is at tt_cold_lowv_maxgain (321 mV), where the output moves by -0.07 %. The lowest ambient limit is 5.71 uA, at ff_hot_lowv_lopass.
 
 | row | limit | tt | ss_cold | ff_hot | ss_cold_hipass | ff_hot_lowv_lopass | tt_cold_lowv_maxgain | tt_hot_highv_lopass | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ambient_shift | at least -2, at most 2 % | -0.03167 | -0.01293 | -0.1786 | -0.07808 | -0.2228 | -0.07081 | -0.02543 | -0.01304 | -0.1359 |
-| ambient_limit | at least 5 uA | 8.693 | 9.538 | 7.721 | 7.247 | 8.042 | 7.213 | 10.21 | 9.135 | 7.912 |
+| ambient_limit | at least 5 uA | 7.79 | 8.792 | 5.85 | 6.765 | 5.708 | 6.679 | 8.264 | 8.438 | 6.467 |
 | ambient_headroom | at least 100 mV | 471.1 | 461.6 | 461.1 | 323.6 | 418.9 | 321.3 | 615.2 | 485.4 | 440.1 |
 
 Every value lies within its row's limits.
