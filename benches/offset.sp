@@ -5,7 +5,7 @@ untrimmed output offset as input current
 set num_threads=1
 save v(out) v(vmid) v(vdd)
 
-* dark output after 3 ms, twenty whole periods
+* dark output after 3 ms, twenty whole reference periods and ten of the chopper
 alterparam ipk=0
 reset
 op
@@ -25,8 +25,9 @@ meas tran vout avg vdiff from=3m to=4m
 set lit = $&vout
 
 let gain = ($lit - $dark)/100
+* a gain more than 6 dB from the nominal 1.273 mV/nA prints a failing figure
 let offset_na = 1e6
-if gain > 0
+if gain > 0.6365e-3 and gain < 2.546e-3
   let offset_na = $dark/gain
 end
 if $opv = 0
@@ -35,6 +36,8 @@ if $opv = 0
 end
 let offset_mv = $dark*1e3
 echo "offset_na = $&offset_na"
+let gain_mv_per_na = gain*1e3
 echo "offset_mv = $&offset_mv"
+echo "gain_mv_per_na = $&gain_mv_per_na"
 .endc
 .end

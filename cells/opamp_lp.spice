@@ -9,8 +9,8 @@ xmb3 nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=1
 * input stage
 xmt tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * large pair in weak inversion for matching and flicker noise
-xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xm2 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=12 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xm2 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=12 ad=34.8 as=34.8 pd=240.58 ps=240.58
 * long loads in strong inversion, so that their gm is small against the pair's
 xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
