@@ -81,5 +81,19 @@ meas ac lpf_f0 when hp=90
 meas ac lpf_h0 find hm when hp=90
 let lpf_q = lpf_h0/lpf_dc
 print lpf_q
+
+* low-pass noise referred to its input, an estimate from .noise
+* the sweep starts at 1 Hz so that points 0 and 10 are 1 Hz and 10 Hz
+* the .save list above would leave the noise analysis with nothing to keep
+save all
+noise v(out3, vmid3) vin3 dec 10 1 10 1
+setplot previous
+let lpf_en_1hz_nv = inoise_spectrum[0]*1e9
+let lpf_en_10hz_nv = inoise_spectrum[10]*1e9
+if abs(frequency[0] - 1) > 1e-3 or abs(frequency[10] - 10) > 1e-2
+  let lpf_en_1hz_nv = 1e6
+  let lpf_en_10hz_nv = 1e6
+end
+print lpf_en_1hz_nv lpf_en_10hz_nv
 .endc
 .end

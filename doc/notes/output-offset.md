@@ -1,0 +1,40 @@
+# Output offset after the demodulator
+
+The output reads 2 Vos of the demodulator inverter and 3 Vos of the low-pass op-amp (its DC noise gain), and the band-pass offset is removed by the demodulator. The stretch row allows 5 nA at 3 sigma, about 6.4 mV at the output. The inverter is now chopper-stabilised and the low-pass has an op-amp of its own sized for offset and flicker noise.
+
+## Inverter
+
+`opamp_chop` is the shared two-stage op-amp with a chopper at its input pair and at its mirror load. When ch is high m1 takes inn and m3 is the diode, and when ch is low m1 takes inp and m4 is the diode, so the offsets of the pair and of the mirror both change sign while the gain keeps its sign. Every chopper switch is a small lvt transmission gate, since the drains of the loads sit anywhere from 0.8 V to 1.5 V over the corners.
+
+The inverter output is used only while clk is low, so a chopper at the reference frequency would leave the same offset in every low half-period. ch comes from a divide-by-two in `demod_sw` (see the chopper divider note) and changes just after phase a begins, while the band-pass output is selected. The inverter then has the rest of the high half-period to settle, and its offset alternates sign from one low half-period to the next. The low-pass averages the 10 kHz residue. Charge from the input chopper lands on the summing node at the same moment and leaks away through the 200 kOhm pair long before clk falls.
+
+Chopping removes only the offset of the devices ahead of the chopper. What the second stage needs at o1 is the same in both states, so its share stays. With the shared op-amp's output device (32/1) against 16/2 loads, o1 rested 19 mV above the diode node and the inverter kept 0.2 mV of offset in both states (scratch transient at tt, no mismatch). The output device is now two 32/2 devices, the loads' length, so that o1 rests at the diode voltage at every corner, and the residue fell to 0.05 mV. In a mismatch sample where the inverter alone has 2.0 mV, the two low half-periods read +3.90 mV and -4.22 mV at the inverter output and their mean equals the band-pass offset within 5 uV (scratch transient, seed 3, tt).
+
+## Low-pass op-amp
+
+`opamp_lp` keeps only two pairs of devices ahead of its gain: an nfet_01v8_lvt pair of 120/12 in weak inversion and pfet_01v8_lvt loads of 10/20 in strong inversion, whose gm is about a quarter of the pair's. Its output stage is described in the low-pass output stage note. Figures from scratch runs of the op-amp alone as a follower at vmid:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sigma(Vos), 60 mismatch samples at tt | 0.32 mV | | |
+| systematic offset | 0.03 mV | | |
+| input noise at 1 Hz (.noise) | 0.57 uV/rtHz | 0.55 uV/rtHz | 0.62 uV/rtHz |
+| input noise at 10 Hz (.noise) | 0.16 uV/rtHz | 0.16 uV/rtHz | 0.18 uV/rtHz |
+| open-loop gain | 73.4 dB | 72.4 dB | 73.1 dB |
+
+Through the noise gain of 3 and the channel gain of 1.273 mV/nA, 0.57 uV/rtHz is 1.3 pA/rtHz at the input at 1 Hz, and about 2.9 pA rms in 0.1 to 10 Hz if the noise is 1/f. The noise figures are estimates from .noise of the op-amp alone. The chopper moves the inverter's flicker noise to 10 kHz and its odd harmonics, so none of it is counted here. ngspice has no periodic noise analysis, so that part is not simulated.
+
+## Attempts
+
+| attempt | change | output_offset at tt | why it fell short |
+|---|---|---|---|
+| 1 | starting point: shared op-amp in the inverter and the low-pass | -26.6 to +23.6 nA, 30 samples | 3 Vos and 2 Vos of op-amps with sigma near 3.0 mV and 2.6 mV |
+| 2 | low-pass op-amp with a 60/12 pair; inverter chopped, divider of transmission-gate latches, inverter output device 32/1 | -3.18 to +0.77 nA, 4 samples only | the divider missed toggles now and then, so the inverter offset reached the output in some periods, and the inverter kept 0.2 mV of systematic offset |
+| 3 | divider of clocked inverters, inverter output device at the loads' length | -2.23 to +2.92 nA, 30 samples (mean +0.34 nA, sigma 0.86 nA) | met |
+| 4 | low-pass pair doubled to 120/12 for flicker noise | -1.69 to +2.37 nA, 30 samples (mean +0.34 nA, sigma 0.68 nA) | met; the low-pass offset is most of what is left |
+
+Attempt 4 is the present design. It was made for the 0.1 to 10 Hz noise figure: with the 60/12 pair the op-amp's noise at 1 Hz was 0.83 uV/rtHz at tt and 0.91 uV/rtHz at ff_hot, which with the front end's 3.4 pA rms would have put the channel near 5.4 pA rms. In attempt 4 the 30 samples read -0.96 nA to +1.68 nA and the measured gain 1.322 to 1.327 mV/nA (`signoff sim signoff/fourel.toml offset --corner tt --samples 30`, schematic).
+
+## Low-pass noise in the channel
+
+`demod_dev` prints the noise of the whole low-pass referred to its input, resistors included, from .noise on the schematic. It is 966, 900 and 1098 nV/rtHz at 1 Hz and 507, 426 and 626 nV/rtHz at 10 Hz at tt, ss_cold and ff_hot. The white part, about 0.45 uV/rtHz at tt, comes from the megohm resistors and is 0.7 pA/rtHz at the channel input, about 2.2 pA rms in 0.1 to 10 Hz on its own.
