@@ -1,4 +1,4 @@
-* non-overlapping clock driver and transmission-gate selector
+* non-overlapping clock driver, chopper clock divider and transmission-gate selector
 .subckt demod_sw a b y clk ch chb vdd vss
 
 * input buffer

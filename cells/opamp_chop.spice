@@ -7,7 +7,7 @@ xmb2 nb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xmb3 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input chopper
-* ch high: m1 takes inn and m3 is the diode; ch low: m1 takes inp and m4 is the diode
+* with ch high m1 takes inn and m3 is the diode, with ch low m1 takes inp and m4 is the diode
 xsi1n inn ch g1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsi1p inn chb g1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsi2n inp ch g2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

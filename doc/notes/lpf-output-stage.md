@@ -9,7 +9,7 @@ At 500 nA peak on the highest-gain crossing (tt, res high, cap low, 1.62 V, -40 
 | output at 500 nA peak | 1.4795 V | scratch sat deck, highest-gain crossing |
 | output pmos Vds - Vdsat | 70 mV | same |
 | output pmos Vdsat | 70 mV | same |
-| full_scale linearity | -0.12 % | fullscale bench, highest-gain crossing |
+| full_scale linearity | -0.13 % | fullscale bench, highest-gain crossing |
 | lpf_phase_margin | 65.5, 65.4, 67.0 deg | loops bench at tt, ss_cold, ff_hot |
 
 The saturation margin is taken from @m...[vds] and [vdsat] of one output unit over 3 ms to 4 ms of the 500 nA run.
