@@ -11,7 +11,9 @@ if [ -n "$need" ]; then
     apt-get install -y $need
 fi
 
-python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet pytest
+for module in pytest numpy scipy matplotlib; do
+    python3 -c "import $module" 2>/dev/null || python3 -m pip install --quiet $module
+done
 
 if ! command -v signoff >/dev/null 2>&1; then
     echo "setup: the signoff command is not installed on this machine" >&2

@@ -1,0 +1,226 @@
+"""Block simulations at the corner under test, and the parameters read from them.
+
+The deck model/blocks.sp holds the block circuits. It is run once, with the
+corner's header and cell netlist from signoff, plus one instance of every
+passive device size found in the filter cells, valued at that corner.
+"""
+import math
+import os
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .netlist import read_cell
+
+ROOT = Path(__file__).resolve().parent.parent
+FILTER_CELLS = {"bpf": "cells/bpf.spice", "demod": "cells/demod.spice", "lpf": "cells/lpf.spice"}
+PASSIVE_FREQUENCY = 20e3
+# the swing ramps of model/blocks.sp
+RAMP_START = 1e-3
+RAMP_LENGTH = 20e-3
+OUTPUTS = ("rest.txt", "passive_op.txt", "ac.txt", "passive_ac.txt", "swing.txt",
+           "noise_front.txt", "noise_inv.txt", "noise_lpf.txt")
+
+
+class BlockRunError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BlockRunError(f"not set: {', '.join(missing)}")
+        return cls(*(Path(os.environ[name]).resolve() for name in names))
+
+
+@dataclass
+class Parameters:
+    frequency: np.ndarray          # Hz, of the ac runs
+    tia: np.ndarray                # transimpedance, ohm, complex
+    bpf: np.ndarray                # band-pass gain in the channel, complex
+    opamp_gain: dict               # open-loop gain of each op-amp, complex
+    cells: dict                    # filter cells from cells/
+    values: dict                   # (kind, w, l) -> value, ohm or farad
+    bodies: dict                   # (kind, w, l) -> body capacitance of a resistor, farad
+    rest: dict                     # output offsets at rest, V
+    swing: dict                    # stage -> (low, high) output swing about vmid, V
+    curves: dict                   # stage -> (linear output, actual output), V
+    noise: dict = field(default_factory=dict)   # name -> (frequency, density V/rtHz)
+
+
+def passive_lines(cells):
+    """Netlist and control lines for one instance of every passive size."""
+    sizes = sorted({device.size for cell in cells.values() for device in cell.devices})
+    netlist, op_lines, ac_lines = [], [], []
+    for k, (kind, width, length) in enumerate(sizes):
+        if kind == "r":
+            netlist += [
+                f"xpr{k} pr{k}a pr{k}b pr{k}s sky130_fd_pr__res_high_po w={width} l={length}",
+                f"vpr{k}a pr{k}a 0 dc 1.3",
+                f"vpr{k}b pr{k}b 0 dc 0.3",
+                f"vpr{k}s pr{k}s 0 dc 0 ac 0",
+            ]
+            op_lines.append(f"let p{k} = 1/abs(i(vpr{k}b))")
+            ac_lines.append(f"let p{k} = abs(imag(i(vpr{k}s)))/(2*pi*{PASSIVE_FREQUENCY})")
+        else:
+            netlist += [
+                f"xpc{k} pc{k}a pc{k}b sky130_fd_pr__cap_mim_m3_1 w={width} l={length}",
+                f"vpc{k}a pc{k}a 0 dc 0 ac 0",
+                f"vpc{k}b pc{k}b 0 dc 0",
+            ]
+            op_lines.append(f"let p{k} = 0")
+            ac_lines.append(f"let p{k} = abs(imag(i(vpc{k}b)))/(2*pi*{PASSIVE_FREQUENCY})")
+    names = " ".join(f"p{k}" for k in range(len(sizes)))
+    op_lines.append(f"wrdata passive_op.txt {names}")
+    # the passives get their ac drive only for their own run, so the channel's ac run is clean
+    drive = [f"alter vpr{k}s acmag = 1" if kind == "r" else f"alter vpc{k}a acmag = 1"
+             for k, (kind, _, _) in enumerate(sizes)]
+    ac_lines = drive + [f"ac lin 1 {PASSIVE_FREQUENCY} {PASSIVE_FREQUENCY}"] + ac_lines
+    ac_lines.append(f"wrdata passive_ac.txt {names}")
+    return sizes, netlist, op_lines, ac_lines
+
+
+def compose_deck(corner, cells):
+    """The block deck with header, netlist and passives, its includes made absolute."""
+    sizes, netlist, op_lines, ac_lines = passive_lines(cells)
+    body = (ROOT / "model" / "blocks.sp").read_text()
+    title, _, body = body.partition("\n")
+    body = body.replace(".include cells/", f".include {ROOT}/cells/")
+    body = body.replace("PASSIVE_OP", "\n".join(op_lines))
+    body = body.replace("PASSIVE_AC", "\n".join(ac_lines))
+    head = [title, f".include {corner.header}", f".include {corner.netlist}", *netlist]
+    return sizes, "\n".join(head) + "\n" + body
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise BlockRunError(f"block run wrote no {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BlockRunError(f"{path.name} holds no data")
+    names = lines[0]
+    try:
+        data = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise BlockRunError(f"{path.name}: {error}") from None
+    if data.shape[1] != len(names):
+        raise BlockRunError(f"{path.name}: {data.shape[1]} columns for {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise BlockRunError(f"{path.name} holds a value that is not finite")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def swing_limits(drive, output, slope_share=0.5):
+    """Output levels about vmid where the incremental gain falls to slope_share of its value at rest.
+
+    The swing is read on each side of the rest point, which is where the drive is nearest zero.
+    """
+    slope = np.gradient(output, drive)
+    rest = int(np.argmin(np.abs(drive)))
+    nominal = slope[rest]
+    if abs(nominal) == 0 or not np.isfinite(nominal):
+        raise BlockRunError("stage has no gain at rest")
+    ratio = slope / nominal
+    upper = rest
+    while upper + 1 < len(drive) and ratio[upper + 1] > slope_share:
+        upper += 1
+    lower = rest
+    while lower > 0 and ratio[lower - 1] > slope_share:
+        lower -= 1
+    if upper == len(drive) - 1 or lower == 0:
+        raise BlockRunError("stage did not clip within its sweep")
+    levels = sorted((output[lower], output[upper]))
+    return levels[0], levels[1]
+
+
+def stage_curve(drive, output, swing):
+    """Static transfer of a stage as (linear output, actual output), sorted by the first.
+
+    The line is fitted over the middle half of the swing. A ramp's lag behind a slow
+    stage is a constant shift of the drive, which the line's offset absorbs.
+    """
+    low, high = swing
+    margin = (high - low) / 4
+    middle = (output > low + margin) & (output < high - margin)
+    if np.count_nonzero(middle) < 10:
+        raise BlockRunError("too few ramp points in the middle of a stage's swing")
+    slope, offset = np.polyfit(drive[middle], output[middle], 1)
+    linear = offset + slope * drive
+    order = np.argsort(linear)
+    return linear[order], output[order]
+
+
+def write_spiceinit(folder):
+    """ngspice start-up file of the run folder, with signoff's mismatch behaviour."""
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_blocks(corner):
+    cells = {name: read_cell(ROOT / path, name) for name, path in FILTER_CELLS.items()}
+    sizes, deck = compose_deck(corner, cells)
+    folder = corner.folder
+    write_spiceinit(folder)
+    (folder / "model_blocks.sp").write_text(deck)
+    for name in OUTPUTS:
+        (folder / name).unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "model_blocks.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "model_blocks.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("Error")]
+    if result.returncode != 0 or errors or "model blocks done" not in result.stdout:
+        raise BlockRunError(f"block run failed, see {folder / 'model_blocks.log'}")
+    return read_parameters(folder, cells, sizes)
+
+
+def read_parameters(folder, cells, sizes):
+    folder = Path(folder)
+    ac = read_table(folder / "ac.txt")
+    frequency = ac["frequency"]
+    op = read_table(folder / "passive_op.txt")
+    at20k = read_table(folder / "passive_ac.txt")
+    values, bodies = {}, {}
+    for k, size in enumerate(sizes):
+        key = f"p{k}"
+        if size[0] == "r":
+            values[size] = float(op[key][0])
+            bodies[size] = float(at20k[key][0])
+        else:
+            values[size] = float(at20k[key][0])
+
+    rest_table = read_table(folder / "rest.txt")
+    rest = {name: float(column[0]) for name, column in rest_table.items()}
+
+    ramp = read_table(folder / "swing.txt")
+    share = (ramp["time"] - RAMP_START) / RAMP_LENGTH
+    swing, curves = {}, {}
+    for stage, column, span in (("tia", "tia_v", 40e-6), ("inv", "inv_v", 1.0),
+                                ("lpf", "lpf_v", 1.0), ("bpf", "op_v", 0.2)):
+        drive = span * (2 * share - 1)
+        swing[stage] = swing_limits(drive, ramp[column])
+        curves[stage] = stage_curve(drive, ramp[column], swing[stage])
+
+    noise = {}
+    for name in ("front", "inv", "lpf"):
+        table = read_table(folder / f"noise_{name}.txt")
+        noise[name] = (table["frequency"], table[f"{name}_onoise"])
+
+    return Parameters(
+        frequency=frequency,
+        tia=ac["tia_re"] + 1j * ac["tia_im"],
+        bpf=ac["bpf_re"] + 1j * ac["bpf_im"],
+        opamp_gain={name: ac[f"{name}_re"] + 1j * ac[f"{name}_im"] for name in ("op", "chop", "lp")},
+        cells=cells, values=values, bodies=bodies, rest=rest, swing=swing, curves=curves, noise=noise,
+    )
