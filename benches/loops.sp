@@ -1,5 +1,5 @@
 loop stability of the band-pass, demodulator, low-pass and mid-rail loops
-.include cells/bias.spice
+.include benches/bias_open.inc
 .include cells/bpf.spice
 .include cells/demod.spice
 .include cells/lpf.spice
@@ -18,18 +18,9 @@ cw iin 0 1p
 vclk clkx 0 dc 0
 rclk clkx clk 1k
 
-* bias as in its own cell, with the buffer output opened by a second probe
-* because the isolating resistor keeps the fast part of the loop inside the cell
-xcore vdd 0 vmidr vmid ibt ibr ibb ibd ibl bias_core
-xbuf vmidr inn bout ibr vdd 0 opamp
-xriso boutfb vmid 0 sky130_fd_pr__res_high_po w=2.85 l=5
-xrfb vmidfb inn 0 sky130_fd_pr__res_high_po w=0.69 l=424
-xcfb1 boutfb inn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcfb2 boutfb inn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcfb3 boutfb inn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcfb4 boutfb inn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcfb5 boutfb inn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcfb6 boutfb inn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* bias with its buffer output opened by a second probe, since the isolating
+* resistor keeps the fast part of the mid-rail loop inside the cell
+xbias vdd 0 vmid vmidfb ibt ibb ibd ibl bout boutfb bias_open
 
 * channel as in fourel, each out/fb pair opened by a tian probe
 xtia iin vt vt vmid ibt vdd 0 tia_core
@@ -60,7 +51,7 @@ cw_ibt ibt 0 15f
 cw_ibb ibb 0 35f
 cw_ibd ibd 0 55f
 cw_ibl ibl 0 75f
-cw_vmidr vmidr 0 20f
+cw_vmidr xbias.vmidr 0 20f
 cw_bpf_na xbpf.na 0 30f
 cw_bpf_inn xbpf.inn 0 30f
 cw_dem_inn xdem.inn 0 10f
@@ -95,15 +86,9 @@ alter ipbpf acmag=1
 ac dec 40 10 1g
 alter ipbpf acmag=0
 let t = 1/(1/(2*({$injected}.i1*v(vb) - {$injected}.v1*i(vpbpf)) + {$injected}.v1 + i(vpbpf)) - 1)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let tph = tph - 360*floor(tph[0]/360 + 0.5)
-let bpf_fc = -1
-let bpf_ph = -1e3
-meas ac bpf_fc when tdb=0 cross=last
-meas ac bpf_ph find tph when tdb=0 cross=last
-let bpf_pm_deg = 180 + bpf_ph
-if bpf_fc lt 0 or $opfail
+.include benches/margin.inc
+let bpf_pm_deg = pm
+if $opfail
   let bpf_pm_deg = -1e3
 end
 print bpf_pm_deg
@@ -119,15 +104,9 @@ alter ipdem acmag=1
 ac dec 40 10 1g
 alter ipdem acmag=0
 let t = 1/(1/(2*({$injected}.i1*v(vinv) - {$injected}.v1*i(vpdem)) + {$injected}.v1 + i(vpdem)) - 1)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let tph = tph - 360*floor(tph[0]/360 + 0.5)
-let demod_fc = -1
-let demod_ph = -1e3
-meas ac demod_fc when tdb=0 cross=last
-meas ac demod_ph find tph when tdb=0 cross=last
-let demod_pm_deg = 180 + demod_ph
-if demod_fc lt 0 or $opfail
+.include benches/margin.inc
+let demod_pm_deg = pm
+if $opfail
   let demod_pm_deg = -1e3
 end
 print demod_pm_deg
@@ -143,15 +122,9 @@ alter iplpf acmag=1
 ac dec 40 10 1g
 alter iplpf acmag=0
 let t = 1/(1/(2*({$injected}.i1*v(out) - {$injected}.v1*i(vplpf)) + {$injected}.v1 + i(vplpf)) - 1)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let tph = tph - 360*floor(tph[0]/360 + 0.5)
-let lpf_fc = -1
-let lpf_ph = -1e3
-meas ac lpf_fc when tdb=0 cross=last
-meas ac lpf_ph find tph when tdb=0 cross=last
-let lpf_pm_deg = 180 + lpf_ph
-if lpf_fc lt 0 or $opfail
+.include benches/margin.inc
+let lpf_pm_deg = pm
+if $opfail
   let lpf_pm_deg = -1e3
 end
 print lpf_pm_deg
@@ -180,15 +153,8 @@ foreach load 10p 22p 47p 100p 220p 470p 1n
   ac dec 40 10 1g
   alter ipbuf acmag=0
   let t = 1/(1/(2*({$injected}.i1*v(bout) - {$injected}.v1*i(vpbuf)) + {$injected}.v1 + i(vpbuf)) - 1)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  let tph = tph - 360*floor(tph[0]/360 + 0.5)
-  let fc = -1
-  let ph = -1e3
-  meas ac fc when tdb=0 cross=last
-  meas ac ph find tph when tdb=0 cross=last
-  let pm = 180 + ph
-  if fc lt 0 or $loadfail
+.include benches/margin.inc
+  if $loadfail
     let pm = -1e3
   end
   set outpm = $&pm
@@ -204,15 +170,8 @@ foreach load 10p 22p 47p 100p 220p 470p 1n
   ac dec 40 10 1g
   alter ipmid acmag=0
   let t = 1/(1/(2*({$injected}.i1*v(vmid) - {$injected}.v1*i(vpmid)) + {$injected}.v1 + i(vpmid)) - 1)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  let tph = tph - 360*floor(tph[0]/360 + 0.5)
-  let fc = -1
-  let ph = -1e3
-  meas ac fc when tdb=0 cross=last
-  meas ac ph find tph when tdb=0 cross=last
-  let pm = 180 + ph
-  if fc lt 0 or $loadfail
+.include benches/margin.inc
+  if $loadfail
     let pm = -1e3
   end
   set pinpm = $&pm

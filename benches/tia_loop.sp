@@ -14,10 +14,10 @@ set num_threads=1
 * operating point
 op
 let op_ok = 1
-if abs(v(vmid) - 0.46*v(vdd)) > 0.05
+if abs(v(vmid) - 0.46*v(vdd)) gt 0.05
   let op_ok = 0
 end
-if abs(v(vt) - v(vmid)) > 0.02
+if abs(v(vt) - v(vmid)) gt 0.02
   let op_ok = 0
 end
 if op_ok = 0
@@ -29,31 +29,24 @@ set opv = $&op_ok
 ac dec 50 100 1g
 let v1 = v(vt)
 let i1 = i(vprobe)
+set injected = $curplot
 
 * current injection
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 50 100 1g
-let v2 = v(vt)
-let i2 = i(vprobe)
+let t = 1/(1/(2*({$injected}.i1*v(vt) - {$injected}.v1*i(vprobe)) + {$injected}.v1 + i(vprobe)) - 1)
+.include benches/margin.inc
 
-let t = 1/(1/(2*(ac1.i1*v2 - ac1.v1*i2) + ac1.v1 + i2) - 1)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-
-* failed measures keep these values
-let fc = 0
-let phc = -1e6
+* loop gain at the carrier
 let lg20 = -1e6
-meas ac fc when tdb=0 fall=1
-meas ac phc find tph when tdb=0 fall=1
 meas ac lg20 find tdb at=20e3
 
-let pm_deg = 180 + phc
-let fc_mhz = fc/1e6
+let pm_deg = pm
 let lg20_db = lg20
+let fc_mhz = fc/1e6
 if $opv = 0
-  let pm_deg = -1e6
+  let pm_deg = -1e3
   let fc_mhz = 0
   let lg20_db = -1e6
 end
