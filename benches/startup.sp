@@ -22,7 +22,6 @@ vsl vdd ibl 0
 .control
 set num_threads=1
 
-
 * started value
 op
 let iref = (v(vdd) - v(ibt))/1k
@@ -35,15 +34,18 @@ set irefv = $&iref
 set onv = $&on_ok
 
 * supply on, core held off at the start
+* tlast and final start at failing values, since a failed measure keeps the previous run's
 alterparam held=1
 alterparam tramp=1n
 reset
 tran 10n 41u uic
 let err = abs((v(vdd) - v(ibt))/1k - $irefv)/$irefv
+let final = 1
+let tlast = 1
 meas tran final find err at=40u
 meas tran tlast when err=0.02 cross=last
 let settle = 1e6
-if final < 0.02
+if final lt 0.02
   let settle = tlast*1e6
 end
 set heldv = $&settle
@@ -54,12 +56,14 @@ alterparam tramp=1u
 reset
 tran 10n 41u uic
 let err = abs((v(vdd) - v(ibt))/1k - $irefv)/$irefv
+let final = 1
+let tlast = 1
 meas tran final find err at=40u
 meas tran tlast when err=0.02 cross=last
 let settle = 1e6
-if final < 0.02
+if final lt 0.02
   let settle = (tlast - 1u)*1e6
-  if settle < 0
+  if settle lt 0
     let settle = 0
   end
 end
@@ -70,27 +74,22 @@ alterparam tramp=1m
 reset
 tran 1u 1.1m uic
 let err = abs((v(vdd) - v(ibt))/1k - $irefv)/$irefv
+let final = 1
+let tlast = 1
 meas tran final find err at=1.1m
 meas tran tlast when err=0.02 cross=last
 let settle = 1e6
-if final < 0.02
+if final lt 0.02
   let settle = (tlast - 1m)*1e6
-  if settle < 0
+  if settle lt 0
     let settle = 0
   end
 end
 set slowv = $&settle
 
-* worst case, or a failing figure when the reference is off
-let settle = $heldv
-if $fastv > $heldv
-  let settle = $fastv
-end
-if $slowv > $fastv
-  if $slowv > $heldv
-    let settle = $slowv
-  end
-end
+* worst of the three, or a failing figure when the reference is off
+compose runs values $heldv $fastv $slowv
+let settle = vecmax(runs)
 if $onv = 0
   let settle = 1e6
 end
