@@ -34,7 +34,8 @@ set irefv = $&iref
 set onv = $&on_ok
 
 * supply on, core held off at the start
-* tlast and final start at failing values, since a failed measure keeps the previous run's
+* tlast and final start at failing values, since a failed measure keeps an old value
+* tlast is measured only once the current has settled, so a core that never starts prints 1e6
 alterparam held=1
 alterparam tramp=1n
 reset
@@ -43,9 +44,9 @@ let err = abs((v(vdd) - v(ibt))/1k - $irefv)/$irefv
 let final = 1
 let tlast = 1
 meas tran final find err at=40u
-meas tran tlast when err=0.02 cross=last
 let settle = 1e6
 if final lt 0.02
+  meas tran tlast when err=0.02 cross=last
   let settle = tlast*1e6
 end
 set heldv = $&settle
@@ -59,9 +60,9 @@ let err = abs((v(vdd) - v(ibt))/1k - $irefv)/$irefv
 let final = 1
 let tlast = 1
 meas tran final find err at=40u
-meas tran tlast when err=0.02 cross=last
 let settle = 1e6
 if final lt 0.02
+  meas tran tlast when err=0.02 cross=last
   let settle = (tlast - 1u)*1e6
   if settle lt 0
     let settle = 0
@@ -77,9 +78,9 @@ let err = abs((v(vdd) - v(ibt))/1k - $irefv)/$irefv
 let final = 1
 let tlast = 1
 meas tran final find err at=1.1m
-meas tran tlast when err=0.02 cross=last
 let settle = 1e6
 if final lt 0.02
+  meas tran tlast when err=0.02 cross=last
   let settle = (tlast - 1m)*1e6
   if settle lt 0
     let settle = 0
