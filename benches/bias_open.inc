@@ -1,6 +1,6 @@
-* the bias parent with its buffer output opened for a tian probe (out to outfb)
-* Each device line is that of cells/bias.spice, which tests/test_loop_bias_open.py checks.
-.subckt bias_open vdd vss vmid vmidfb ibt ibb ibd ibl out outfb
+* bias parent with its buffer output opened for a tian probe (out to outfb), and vmidr brought out for its wire
+* every device line must stay that of cells/bias.spice, which tests/test_loop_bias_open.py checks
+.subckt bias_open vdd vss vmid vmidfb ibt ibb ibd ibl out outfb vmidr
 xcore vdd vss vmidr vmid ibt ibr ibb ibd ibl bias_core
 xbuf vmidr inn out ibr vdd vss opamp
 xriso outfb vmid vss sky130_fd_pr__res_high_po w=2.85 l=5

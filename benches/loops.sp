@@ -20,7 +20,7 @@ rclk clkx clk 1k
 
 * bias with its buffer output opened by a second probe, since the isolating
 * resistor keeps the fast part of the mid-rail loop inside the cell
-xbias vdd 0 vmid vmidfb ibt ibb ibd ibl bout boutfb bias_open
+xbias vdd 0 vmid vmidfb ibt ibb ibd ibl bout boutfb vmidr bias_open
 
 * channel as in fourel, each out/fb pair opened by a tian probe
 xtia iin vt vt vmid ibt vdd 0 tia_core
@@ -51,7 +51,7 @@ cw_ibt ibt 0 15f
 cw_ibb ibb 0 35f
 cw_ibd ibd 0 55f
 cw_ibl ibl 0 75f
-cw_vmidr xbias.vmidr 0 20f
+cw_vmidr vmidr 0 20f
 cw_bpf_na xbpf.na 0 30f
 cw_bpf_inn xbpf.inn 0 30f
 cw_dem_inn xdem.inn 0 10f

@@ -1,7 +1,7 @@
 * worst phase margin of loop gain t over every 0 dB crossing
-* The phase is shifted by whole turns so that its first point lies within 180 degrees of zero.
-* A first point more than 90 degrees from zero is feedback of the wrong sign and fails.
-* pm reads -1e3 and fc -1 when t never crosses 0 dB or its margin is not a number.
+* the phase is shifted by whole turns so that its first point lies within 180 degrees of zero
+* a first point more than 90 degrees from zero is feedback of the wrong sign, and fails
+* pm reads -1e3 and fc -1 when t never crosses 0 dB or its margin is not a number
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let tph = tph - 360*floor(tph[0]/360 + 0.5)

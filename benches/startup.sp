@@ -34,8 +34,8 @@ set irefv = $&iref
 set onv = $&on_ok
 
 * supply on, core held off at the start
-* tlast and final start at failing values, since a failed measure keeps an old value
-* tlast is measured only once the current has settled, so a core that never starts prints 1e6
+* tlast and final start at failing values, since a failed measure keeps an old one
+* tlast is measured only when the current has settled, so a core that never starts prints 1e6
 alterparam held=1
 alterparam tramp=1n
 reset

@@ -1,44 +1,39 @@
-tia op-amp noise and output swing
+tia op-amp input noise at 20 khz
 .include benches/tia_fixture.inc
 
+* op-amp as a follower, in and fb tied to its output, so that rf and cf carry no noise
 iin iin 0 dc 0
+xt iin vt fb vmidt ibt vdd 0 tia_core
+vin vt iin dc 0
+vfb vt fb dc 0
 
-* source at the non-inverting input to refer the op-amp noise
-vnin vmid vmidt dc 0 ac 1
-
-xt iin vt vt vmidt ibt vdd 0 tia_core
+* vmid reaches the input through a 0.16 hz filter, which keeps its own noise out of the figure
+rq vmid vmidq 1meg
+cq vmidq 0 1u
+vnin vmidt vmidq dc 0 ac 1
 
 .control
 set num_threads=1
 
+* operating point
 op
-print v(vmid) v(vt) v(xt.tail) v(xt.o1) v(xt.d1) v(xt.nb) v(ibt)
-print @m.xt.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xt.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
-print @m.xt.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xt.xm6.msky130_fd_pr__pfet_01v8_lvt[gm]
+let opok = abs(v(vt) - v(vmid)) lt 0.02 and abs(v(vmid) - 0.46*v(vdd)) lt 0.05
+set opv = $&opok
 
-* op-amp voltage noise at 20 khz, core devices only
-noise v(vb,vmid) vnin dec 10 20k 40k 1
+* follower gain and input noise at 20 khz
+noise v(vt) vnin dec 10 20k 40k 1
 setplot previous
-let gain = onoise_spectrum[0]/inoise_spectrum[0]
-let sq = 0
-foreach d xm1.msky130_fd_pr__nfet_01v8_lvt xm2.msky130_fd_pr__nfet_01v8_lvt xm3.msky130_fd_pr__pfet_01v8_lvt xm4.msky130_fd_pr__pfet_01v8_lvt xmt.msky130_fd_pr__nfet_01v8 xmb1.msky130_fd_pr__pfet_01v8_lvt xmb2.msky130_fd_pr__pfet_01v8_lvt xmb3.msky130_fd_pr__nfet_01v8 xm6.msky130_fd_pr__pfet_01v8_lvt xm7.msky130_fd_pr__nfet_01v8
-  let total = onoise.m.xt.{$d}
-  let flicker = onoise.m.xt.{$d}.1overf
-  let en = total[0]/gain*1e9
-  let enf = flicker[0]/gain*1e9
-  echo "$d: $&en nV/rtHz, flicker $&enf"
-  let sq = sq + total[0]^2
+let out_noise = onoise_spectrum[0]
+let in_noise = inoise_spectrum[0]
+let gain_db = -1e3
+if in_noise gt 0
+  let gain_db = db(out_noise/in_noise)
 end
-let en_nv = sqrt(sq)/gain*1e9
-print en_nv
-
-* ambient light, output above vmid where the input error reaches 1 mV
-dc iin 0 10u 0.05u
-let swing = v(vt) - v(vmid)
-let err = abs(v(vmid) - v(iin))*1e3
-let sw = 0
-meas dc sw find swing when err=1 rise=1
-let swing_v = sw
-print swing_v
+let valid = abs(gain_db) lt 6 and abs(frequency[0] - 20e3) lt 1 and $opv
+let en_nv = 1e6
+if valid eq 1
+  let en_nv = in_noise*1e9
+end
+print gain_db en_nv
 .endc
 .end

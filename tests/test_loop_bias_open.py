@@ -24,7 +24,7 @@ def subcircuit(path, name):
 def test_opened_parent_matches_the_cell():
     cell_ports, cell = subcircuit("cells/bias.spice", "bias")
     open_ports, opened = subcircuit("benches/bias_open.inc", "bias_open")
-    assert open_ports == cell_ports + ["out", "outfb"]
+    assert open_ports == cell_ports + ["out", "outfb", "vmidr"]
     assert sorted(opened) == sorted(cell)
 
     # only the buffer keeps out, every load of the buffer moves to outfb
