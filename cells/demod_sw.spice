@@ -1,15 +1,13 @@
-* non-overlapping clock driver, chopper clock divider and transmission-gate selector
+* demodulator switch, its clock driver and the chopper clock
 .subckt demod_sw a b y clk ch chb vdd vss
 
 * input buffer
-* logic at minimum length, pmos twice the nmos width for even edges
 xmi1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmi1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xmi2n clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmi2p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * phase a, high with clk, held off until phase b is back
-* series pmos doubled against the parallel nmos
 xma1p sa clkb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
 xma2p na fbb sa vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
 xma1n na clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -22,7 +20,6 @@ xmb1n nb clkd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xmb2n nb fba vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * gate drivers
-* each drives one gate of about 15 fF
 xmga1n gan na vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmga1p gan na vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xmga2n ga gan vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -33,7 +30,7 @@ xmgb2n gb gbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xmgb2p gb gbn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * non-overlap delay
-* long, narrow inverters set the dead time, 4.5 ns at ff_hot to 9 ns at ss_cold
+* long, narrow inverters set the dead time
 xmda1n da1 ga vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmda1p da1 ga vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmda2n fba da1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -44,11 +41,10 @@ xmdb2n fbb db1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4
 xmdb2p fbb db1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * chopper clock divider
-* A toggle of clocked inverters, so that no latch can write back into the
-* other. The master is open in phase b and the slave in phase a, so the two
-* are never open together and ch changes only after the b gate is off.
-* One micron lengths keep the latch nodes slow, because with minimum lengths
-* the simulator flipped the idle latches at a clock breakpoint after long steps.
+* clocked inverters, so that neither latch can write back into the other
+* master open in phase b and slave in phase a, so ch changes only after the b gate is off
+* 1 um lengths keep the latch nodes slow, since at minimum length the simulator
+* flipped the idle latches at a clock breakpoint after long steps
 
 * master
 xdmip1 mixp s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -63,8 +59,8 @@ xdmfn2 m1 gbn mfxn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 xdmfn1 mfxn m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * slave
-* The slave loop is skewed towards s1 low, so that an operating point with the
-* clock held settles there rather than on the balanced point of the loop.
+* skewed towards s1 low, so that an operating point with the clock held
+* settles there and not on the balanced point of the loop
 xdsip1 sixp m1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xdsip2 s1 gan sixp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xdsin2 s1 ga sixn vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -85,10 +81,8 @@ xmch2n chb s2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xmch2p chb s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * transmission gates
-* Lvt devices close the dead zone at mid-rail on 1.62 V. At these widths the
-* on-resistance peaks near 4.8 kohm at ss_cold, against the 2 Mohm low-pass input.
-* Both gates are equal and the n and p gate areas nearly match (1.2 and 1.4 um2),
-* to keep the injected charge small and balanced.
+* lvt, since standard devices leave a dead zone at mid-rail on 1.62 V
+* n and p gate areas nearly match (1.2 and 1.4 um2), to balance the injected charge
 xmsan a ga y vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmsap a gan y vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsbn b gb y vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

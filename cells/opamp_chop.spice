@@ -1,4 +1,4 @@
-* chopper-stabilised two-stage op-amp for the demodulator inverter
+* chopper-stabilised two-stage op-amp
 .subckt opamp_chop inp inn out ch chb ib vdd vss
 
 * bias from the sink current at ib
@@ -40,7 +40,7 @@ xm6a out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.5
 xm6b out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm7 out nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* miller compensation with nulling resistor
+* miller compensation
 xrz o1 cz vss sky130_fd_pr__res_high_po w=1.41 l=63
 xcc cz out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 .ends opamp_chop

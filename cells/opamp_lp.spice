@@ -8,17 +8,14 @@ xmb3 nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=1
 
 * input stage
 xmt tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* large pair in weak inversion for matching and flicker noise
 xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=12 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xm2 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=12 ad=34.8 as=34.8 pd=240.58 ps=240.58
-* long loads in strong inversion, so that their gm is small against the pair's
 xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * output stage
-* m5 copies the loads and sits at their gate voltage, so o1 rests at d1.
-* Its current reaches the output device through two mirrors, which lets
-* m10 and m6 run in weak inversion with a low saturation voltage.
+* m5 copies the loads, so o1 rests at d1
+* two mirrors carry its current to m6, which runs in weak inversion for a low saturation voltage
 xm5a n8 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm5b n8 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm8 n8 n8 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

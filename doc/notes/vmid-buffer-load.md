@@ -4,7 +4,7 @@ The vmid follower drove its load directly from the shared op-amp, whose output s
 
 ## Isolating resistor
 
-A res_high_po resistor now sits between the op-amp output and vmid. Feedback is taken from vmid through 200 kOhm and from the op-amp output through 10 pF of MIM, so vmid is held at DC and below about 100 kHz, while the fast part of the loop never sees the load. The loop is read with two Tian probes, one at the op-amp output (the whole loop) and one at the vmid pin (the slow path), at seven loads from 10 pF to 1 nF.
+A res_high_po resistor now sits between the op-amp output and vmid. Feedback is taken from vmid through 200 kOhm and from the op-amp output through 10 pF of MIM, so vmid is held at DC and below about 80 kHz, while the fast part of the loop never sees the load. The loop is read with two Tian probes, one at the op-amp output (the whole loop) and one at the vmid pin (the slow path), at seven loads from 10 pF to 1 nF.
 
 Scratch runs of the `loops` netlist at ss_cold, with the final feedback network and no capacitance of the bias block's own on vmid, gave these worst margins at the op-amp output over seven loads from 10 pF to 1 nF.
 
