@@ -150,18 +150,18 @@ The channel plan was reviewed before design by readers who had only the specific
    * - E4
      - ``tia_loop`` reads the margin at the first fall with no phase normalisation.
      - minor
-     - Open, listed.
-     - none yet
+     - ``tia_loop`` and ``loops`` share one margin read. The phase starts within 180 degrees of zero, the worst margin over every 0 dB crossing is taken, and a loop whose low-frequency phase lies more than 90 degrees from zero fails. Every loop crosses once at the three corners, so the figures stand (``tia_loop`` 67.3 and 63.0 degrees at tt and ss_cold, extracted).
+     - ``tia_loop``, ``loops``; stand-in tests with crossings in both orders (``make test``)
    * - E5
      - ``startup`` lists tlast in may_fail, and ff_hot starts from leakage with the start-up device open.
      - minor
-     - Open, listed. The start-up fault is caught at tt and ss_cold.
-     - fault ``startup_open``
+     - tlast and the final error start each run at failing values, tlast is measured only once the current has settled, and may_fail is gone. With the device open the row reads 1e6 at tt and ss_cold, while ff_hot starts from leakage in 5.71 us, so only tt and ss_cold test the device (doc/notes/startup-device-cover.md).
+     - ``startup`` (row startup), fault ``startup_open``; stand-in tests (``make test``)
    * - E6
      - Benches with no row back figures of this review.
      - minor
-     - ``tia_dev`` moved out of CI to ``sweeps/crossings.toml``, since it reads devices by name. The others are open and listed.
-     - none yet
+     - ``tia_dev`` names no device and runs on the extracted core under the project row tia_opamp_noise, the plan's 80 nV/rtHz (18.8, 16.0 and 23.4 nV/rtHz at tt, ss_cold and ff_hot). The low-pass noise of D1 comes from ``lpf_noise`` under the project row lpf_noise, the low-pass share of 3.6 pA rms in 0.1 to 10 Hz. It reads 3.68, 3.34 and 4.28 pA rms (schematic), so that row is missed at tt and ff_hot. ``opamp_dc``, ``bias_dc``, ``bpf_ac`` and ``demod_dev`` backed no figure and were dropped.
+     - rows tia_opamp_noise and lpf_noise; stand-in tests (``make test``)
    * - E7
      - ``loops`` lacked the 1 pF wire estimate on iin.
      - minor

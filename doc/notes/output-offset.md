@@ -37,6 +37,6 @@ Attempt 4 is the present design. It was made for the 0.1 to 10 Hz noise figure: 
 
 ## Low-pass noise in the channel
 
-`demod_dev` prints the noise of the whole low-pass referred to its input, resistors included, from .noise on the schematic. It is 966, 900 and 1098 nV/rtHz at 1 Hz and 507, 426 and 626 nV/rtHz at 10 Hz at tt, ss_cold and ff_hot. The white part, about 0.45 uV/rtHz at tt, comes from the megohm resistors and is 0.7 pA/rtHz at the channel input, about 2.2 pA rms in 0.1 to 10 Hz on its own.
+`lpf_noise` integrates the noise of the whole low-pass, resistors included, over 0.1 to 10 Hz by .noise on the schematic, and refers it to the photodiode through half the channel gain (0.637 mV/nA at the low-pass input). It reads 3.68, 3.34 and 4.28 pA rms at tt, ss_cold and ff_hot. The white part, about 0.45 uV/rtHz at the low-pass input at tt, comes from the megohm resistors and is about 2.2 pA rms of that on its own. The project row lpf_noise holds the low-pass to 3.6 pA rms, its share of the plan's 5 pA for the channel beside about 3.4 pA from the front end, and it is missed at tt and ff_hot.
 
 At full scale on the highest-gain crossing (tt, res high, cap low, 1.62 V, -40 C) the output reaches 1.480 V and the low-pass output devices keep 70 mV of saturation margin (scratch run with the 60/12 pair, reading Vds - Vdsat of the output pmos over the transient).

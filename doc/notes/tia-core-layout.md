@@ -53,4 +53,4 @@ The first LVS (`signoff run signoff/tia_core.toml --only drc,lvs,pex`) found the
 
 ## Benches that name devices
 
-tia_noise read the thermal noise of xt.xrf1 to xt.xrf4 and xt.xrz by name, and tia_dev read @m.xt.xm1 and the noise of each device by name. The extracted netlist numbers its devices afresh, so with the layout key in the channel's configuration both decks stopped with an ngspice error. tia_noise now reads by name only the band-pass resistors, whose thermal noise it still checks, and tia_dev moved to sweeps/crossings.toml, where it is run on the schematic (`signoff sim sweeps/crossings.toml tia_dev --schematic`). The tia_noise deck with its two resistor loops removed, run by hand on the extracted core before that change, gave 0.715, 0.728 and 0.729 pA/rtHz at tt, ss_cold and ff_hot (schematic 0.715, 0.728 and 0.729).
+tia_noise read the thermal noise of xt.xrf1 to xt.xrf4 and xt.xrz by name, and tia_dev read @m.xt.xm1 and the noise of each device by name. The extracted netlist numbers its devices afresh, so with the layout key in the channel's configuration both decks stopped with an ngspice error. tia_noise now reads by name only the band-pass resistors, whose thermal noise it still checks. tia_dev now names no device. It runs the op-amp as a follower with vmid filtered off its input and reads the whole input noise at 20 kHz, on the extracted core under the project row tia_opamp_noise (18.8, 16.0 and 23.4 nV/rtHz at tt, ss_cold and ff_hot, against 80 nV/rtHz). The tia_noise deck with its two resistor loops removed, run by hand on the extracted core before that change, gave 0.715, 0.728 and 0.729 pA/rtHz at tt, ss_cold and ff_hot (schematic 0.715, 0.728 and 0.729).

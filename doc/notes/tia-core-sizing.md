@@ -19,6 +19,6 @@ Schematic runs of the channel benches (`signoff sim signoff/fourel.toml BENCH --
 | input noise (pA/rtHz) | tia_noise | 0.739 | 0.715 | 0.765 | 0.728 | 0.745 | 0.729 |
 | core supply current (uA) | tia_ac | 118.9 | 118.8 | 112.6 | 109.5 | 130.6 | 131.9 |
 
-The loads' noise at 20 kHz, referred to the op-amp input, fell from 13.4 and 14.1 nV/rtHz to 5.1 and 5.2 nV/rtHz at tt (tia_dev), and the op-amp's total from 25.9 to 18.7 nV/rtHz. m6 keeps its 32/1 for the second pole, so with the longer loads the first stage sits about 1.5 mV off balance (o1 0.15 V above d1 at tt). Sizing m6 to 16/1 balanced it but took the second pole to 8.9 MHz at ff_hot and the ss_cold margin to 62.1 degrees.
+The loads' noise at 20 kHz, referred to the op-amp input, fell from 13.4 and 14.1 nV/rtHz to 5.1 and 5.2 nV/rtHz at tt, and the op-amp's total from 25.9 to 18.7 nV/rtHz (.noise of each device of the schematic core). m6 keeps its 32/1 for the second pole, so with the longer loads the first stage sits about 1.5 mV off balance (o1 0.15 V above d1 at tt). Sizing m6 to 16/1 balanced it but took the second pole to 8.9 MHz at ff_hot and the ss_cold margin to 62.1 degrees.
 
 The transimpedance margin at ss_cold and ff_hot (0.31 dB and 0.36 dB) is set by the spread of RF over the corners, not by the loop gain, so the longer loads neither help nor hurt it.
