@@ -90,8 +90,8 @@ The channel plan was reviewed before design by readers who had only the specific
    * - D1
      - Output offset -26.6 to +23.6 nA at 3 sigma against 5 nA, from 3 Vos of the low-pass op-amp and 2 Vos of the inverter (sigma 3.0 mV and 2.6 mV, led by 4/1 lvt loads). Their flicker gave about 14 pA/rtHz at 1 Hz referred to the input.
      - serious
-     - Inverter op-amp chopped at half the reference frequency from a toggle stage in demod_sw, changing while clk is high. Low-pass op-amp of its own, with a large weak-inversion pair, long loads and a mirror-fed output stage. Now -2.44 to +3.04 nA (doc/notes/output-offset.md). The low-pass op-amp's flicker, about 4.2 pA rms in 0.1 to 10 Hz at the input, is estimated but not yet held to a row.
-     - ``offset`` (row output_offset, 30 samples at tt)
+     - Inverter op-amp chopped at half the reference frequency from a toggle stage in demod_sw, changing while clk is high. Low-pass op-amp of its own, with a large weak-inversion pair, long loads and a mirror-fed output stage. Now -2.44 to +3.04 nA (doc/notes/output-offset.md). The low-pass op-amp's flicker is held with the rest of the channel's noise by the model's row model_noise.
+     - ``offset`` (row output_offset, 30 samples at tt), ``model`` (row model_noise)
    * - D2
      - 20 mV of supply ripple at the 20 kHz carrier reached the input through vmid and the photodiode's 20 pF (0.79 nA at ss_cold).
      - minor
@@ -160,8 +160,8 @@ The channel plan was reviewed before design by readers who had only the specific
    * - E6
      - Benches with no row back figures of this review.
      - minor
-     - ``tia_dev`` names no device and runs on the extracted core under the project row tia_opamp_noise, the plan's 80 nV/rtHz (18.8, 16.0 and 23.4 nV/rtHz at tt, ss_cold and ff_hot). The low-pass noise of D1 comes from ``lpf_noise`` under the project row lpf_noise, the low-pass share of 3.6 pA rms in 0.1 to 10 Hz. It reads 3.68, 3.34 and 4.28 pA rms (schematic), so that row is missed at tt and ff_hot. ``opamp_dc``, ``bias_dc``, ``bpf_ac`` and ``demod_dev`` backed no figure and were dropped.
-     - rows tia_opamp_noise and lpf_noise; stand-in tests (``make test``)
+     - ``tia_dev`` names no device and runs on the extracted core under the project row tia_opamp_noise, the plan's 80 nV/rtHz (18.8, 16.0 and 23.4 nV/rtHz at tt, ss_cold and ff_hot). The low-pass noise of D1 is part of the model's noise figure under the project row model_noise. ``opamp_dc``, ``bias_dc``, ``bpf_ac`` and ``demod_dev`` backed no figure and were dropped.
+     - rows tia_opamp_noise and model_noise; stand-in tests (``make test``)
    * - E7
      - ``loops`` lacked the 1 pF wire estimate on iin.
      - minor

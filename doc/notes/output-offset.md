@@ -37,6 +37,6 @@ Attempt 4 is the present design. It was made for the 0.1 to 10 Hz noise figure: 
 
 ## Low-pass noise in the channel
 
-`lpf_noise` integrates the noise of the whole low-pass, resistors included, over 0.1 to 10 Hz by .noise on the schematic, and refers it to the photodiode through half the channel gain (0.637 mV/nA at the low-pass input). It reads 3.68, 3.34 and 4.28 pA rms at tt, ss_cold and ff_hot. The white part, about 0.45 uV/rtHz at the low-pass input at tt, comes from the megohm resistors and is about 2.2 pA rms of that on its own. The project row lpf_noise holds the low-pass to 3.6 pA rms, its share of the plan's 5 pA for the channel beside about 3.4 pA from the front end, and it is missed at tt and ff_hot.
+The low-pass is held by the channel's noise row model_noise, at most 5 pA rms in 0.1 to 10 Hz referred to the input. The model adds the low-pass's own .noise at its output, with its megohm resistors and the op-amp's flicker, to the folded front end and the inverter's white floor. At tt the model reads 4.81 pA rms (`signoff sim signoff/fourel.toml model --corner tt`, extracted TIA core, schematic elsewhere).
 
 At full scale on the highest-gain crossing (tt, res high, cap low, 1.62 V, -40 C) the output reaches 1.480 V and the low-pass output devices keep 70 mV of saturation margin (scratch run with the 60/12 pair, reading Vds - Vdsat of the output pmos over the transient).
