@@ -90,7 +90,7 @@ def figures(channel, transistor):
         "reserve_error_pct": FAILED,
         "noise_pa": FAILED,
         "tia_rf_kohm": channel.tia.rf / 1e3,
-        "tia_cf_ff": channel.tia.cf * 1e15,
+        "tia_cf_pf": channel.tia.cf * 1e12,
         "tia_fit_error_pct": channel.tia_fit_error * 100,
         "bpf_f0_khz": f0 / 1e3,
         "bpf_q": q,

@@ -20,6 +20,7 @@ PASSIVE_FREQUENCY = 20e3
 # the swing ramps of model/blocks.sp
 RAMP_START = 1e-3
 RAMP_LENGTH = 20e-3
+CURVE_FLOOR = 1e-4
 OUTPUTS = ("rest.txt", "passive_op.txt", "ac.txt", "passive_ac.txt", "swing.txt",
            "noise_front.txt", "noise_inv.txt", "noise_lpf.txt")
 
@@ -148,18 +149,23 @@ def swing_limits(drive, output, slope_share=0.5):
 def stage_curve(drive, output, swing):
     """Static transfer of a stage as (linear output, actual output), sorted by the first.
 
-    The line is fitted over the middle half of the swing. A ramp's lag behind a slow
-    stage is a constant shift of the drive, which the line's offset absorbs.
+    The line has the stage's slope at rest, taken over a tenth of its swing, so the
+    curve leaves small signals to the ac response. A ramp's lag behind a slow stage
+    is a constant shift of the drive, which the line's offset absorbs.
     """
     low, high = swing
-    margin = (high - low) / 4
-    middle = (output > low + margin) & (output < high - margin)
-    if np.count_nonzero(middle) < 10:
-        raise BlockRunError("too few ramp points in the middle of a stage's swing")
-    slope, offset = np.polyfit(drive[middle], output[middle], 1)
+    rest = int(np.argmin(np.abs(drive)))
+    near = np.abs(output - output[rest]) < (high - low) / 20
+    if np.count_nonzero(near) < 5:
+        raise BlockRunError("too few ramp points near a stage's rest point")
+    slope, offset = np.polyfit(drive[near], output[near], 1)
     linear = offset + slope * drive
+
+    # departures under 0.1 mV are the ramp's own step noise, not compression
+    departure = output - linear
+    departure = np.sign(departure) * np.maximum(np.abs(departure) - CURVE_FLOOR, 0)
     order = np.argsort(linear)
-    return linear[order], output[order]
+    return linear[order], (linear + departure)[order]
 
 
 def write_spiceinit(folder):

@@ -1,0 +1,149 @@
+"""Long records of the channel model at the corner under test, too long for CI.
+
+Writes the curves as CSV files under build/model/CORNER and prints each
+record's worst figure for the sweep's rows.
+"""
+import csv
+import json
+import math
+import os
+import sys
+
+import numpy as np
+
+from .bench import INTERFERER, SIGNAL
+from .blocks import ROOT, BlockRunError, Corner, run_blocks
+from .channel import REFERENCE, Channel
+
+# 100 ms windows hold whole periods of every frequency on a 10 Hz grid
+LONG_WINDOW = 2000
+FREQUENCY_STEP = 10.0
+
+
+def on_grid(frequencies):
+    return sorted({max(FREQUENCY_STEP, round(f / FREQUENCY_STEP) * FREQUENCY_STEP) for f in frequencies})
+
+
+def linearity(channel):
+    currents = np.geomspace(1e-9, 500e-9, 31)
+    dark = channel.dc_output(0.0)
+    gain = (channel.dc_output(SIGNAL) - dark) / SIGNAL
+    rows = []
+    for current in currents:
+        output = channel.dc_output(current)
+        rows.append((current * 1e9, output * 1e3, 100 * ((output - dark) / (gain * current) - 1)))
+    return rows
+
+
+def selectivity(channel):
+    """Output for 100 nA against light frequency: the largest move from the dark output,
+    which for a tone off the reference is the beat's amplitude after the low-pass."""
+    frequencies = on_grid(list(np.geomspace(10, 200e3, 61)) + list(np.linspace(19e3, 21e3, 21))
+                          + [3 * REFERENCE, 5 * REFERENCE])
+    time = channel.grid(LONG_WINDOW)
+    dark = np.mean(channel.run(time, np.zeros_like(time)))
+    rows = []
+    for frequency in frequencies:
+        current = SIGNAL * (1 + np.sin(2 * np.pi * frequency * time))
+        output = channel.run(time, current)
+        rows.append((frequency, np.max(np.abs(output - dark)) * 1e3))
+    return rows
+
+
+def phase(channel):
+    return [(degrees, channel.dc_output(SIGNAL, phase=degrees) * 1e3) for degrees in range(0, 361, 5)]
+
+
+def reserve(channel):
+    level = INTERFERER[0]
+    frequencies = on_grid([50, 100, 200, 500, 1e3, 2e3, 3e3, 5e3, 7e3, 10e3, 14e3, 30e3, 50e3, 100e3, 200e3])
+    time = channel.grid(LONG_WINDOW)
+    signal = SIGNAL * (1 + np.sin(2 * np.pi * REFERENCE * time))
+    alone = np.mean(channel.run(time, signal))
+    rows = []
+    for frequency in frequencies:
+        current = signal + level * (1 + np.sin(2 * np.pi * frequency * time))
+        rows.append((frequency, 100 * (np.mean(channel.run(time, current)) - alone) / alone))
+    return rows
+
+
+def front_noise(channel):
+    frequency, density = channel.noise["front"]
+    return list(zip(frequency, density / np.abs(channel.front_end(frequency))))
+
+
+def transimpedance(parameters):
+    keep = parameters.frequency <= 100e6
+    return [(f, abs(z), math.degrees(np.angle(z)))
+            for f, z in zip(parameters.frequency[keep], parameters.tia[keep])]
+
+
+def bandwidth(frequency, response):
+    magnitude = np.abs(response)
+    below = magnitude < magnitude[0] / math.sqrt(2)
+    if not np.any(below):
+        raise BlockRunError("TIA response never falls 3 dB")
+    first = int(np.argmax(below))
+    return float(np.interp(magnitude[0] / math.sqrt(2), magnitude[first - 1:first + 1][::-1],
+                           frequency[first - 1:first + 1][::-1]))
+
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows([[f"{value:.6g}" for value in row] for row in rows])
+
+
+def main():
+    corner = Corner.from_environment()
+    parameters = run_blocks(corner)
+    channel = Channel.from_parameters(parameters)
+    folder = ROOT / "build" / "model" / os.environ.get("SIGNOFF_CORNER", "unnamed")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    records = {
+        "tia_z": (("frequency_hz", "magnitude_ohm", "phase_deg"), transimpedance(parameters)),
+        "linearity": (("input_na", "output_mv", "error_pct"), linearity(channel)),
+        "selectivity": (("frequency_hz", "output_mv"), selectivity(channel)),
+        "phase": (("phase_deg", "output_mv"), phase(channel)),
+        "reserve": (("interferer_hz", "error_pct"), reserve(channel)),
+        "noise": (("frequency_hz", "input_density_a_rthz"), front_noise(channel)),
+    }
+    for name, (header, rows) in records.items():
+        write_csv(folder / f"{name}.csv", header, rows)
+
+    f0, q, centre = channel.band()
+    output = channel.dc_output(SIGNAL)
+    summary = {
+        "rf_ohm": channel.tia.rf,
+        "tia_bandwidth_hz": bandwidth(parameters.frequency, parameters.tia),
+        "bpf_f0_hz": f0, "bpf_q": q, "bpf_gain": centre,
+        "phase_lag_deg": channel.phase_lag(),
+        "channel_gain_mv_per_na": (output - channel.dc_output(0.0)) / SIGNAL * 1e-6,
+        "dc_output_mv": output * 1e3,
+        "noise_pa": channel.input_noise() * 1e12,
+    }
+    (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+    peak = max(records["phase"][1], key=lambda row: row[1])
+    selective = dict(records["selectivity"][1])
+    figures = {
+        "linearity_worst_pct": max(abs(row[2]) for row in records["linearity"][1]),
+        "reserve_worst_pct": max(abs(row[1]) for row in records["reserve"][1]),
+        "best_phase_deg": peak[0],
+        "rejection_2k_db": 20 * math.log10(selective[2e3] / selective[REFERENCE]),
+        "rejection_200k_db": 20 * math.log10(selective[200e3] / selective[REFERENCE]),
+    }
+    for name, value in {**summary, **figures}.items():
+        if not math.isfinite(value):
+            raise BlockRunError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BlockRunError, ValueError) as error:
+        print(f"model records: {error}", file=sys.stderr)
+        sys.exit(1)
