@@ -4,7 +4,10 @@ SWEEPS := sweeps/crossings.toml
 CROSSINGS := ss_cold_hipass,ff_hot_lowv_lopass,tt_cold_lowv_maxgain,tt_hot_highv_lopass,tt_cold,tt_hot
 CROSSING_BENCHES := tia_ac tia_noise tia_loop loops channel fullscale ripple ripple_carrier startup vmid_settle vmid_kick
 
-.PHONY: setup sim test layout layout-png check crossings ambient clean
+MODEL_SWEEPS := sweeps/model.toml
+MODEL_CORNERS := tt,ss_cold,ff_hot
+
+.PHONY: setup sim test layout layout-png check crossings ambient model-records clean
 
 setup:
 	sh scripts/setup.sh
@@ -43,6 +46,13 @@ ambient: setup layout
 	signoff sim $(SWEEPS) ambient --corner tt,ss_cold,ff_hot,$(CROSSINGS) --samples 0 --out build/ambient; \
 	python3 scripts/record_sweep.py build/ambient/spec/values.csv tt,ss_cold,ff_hot,$(CROSSINGS) $(SWEEPS) > build/ambient/record.md
 	cat build/ambient/record.md
+
+model-records: setup layout
+	rm -rf build/model && mkdir -p build/model
+	signoff sim $(MODEL_SWEEPS) model_records --corner $(MODEL_CORNERS) --samples 0 --out build/model-records; \
+	python3 scripts/record_sweep.py build/model-records/spec/values.csv $(MODEL_CORNERS) $(MODEL_SWEEPS) > build/model/record.md; \
+	python3 scripts/model_record.py build/model $(MODEL_CORNERS) >> build/model/record.md
+	cat build/model/record.md
 
 clean:
 	rm -rf build

@@ -51,7 +51,7 @@ The channel plan was reviewed before design by readers who had only the specific
      - Ambient photocurrent saturates the TIA near 5 uA at 1.62 V, and a model-only reserve figure would pass while the transistors clip.
      - serious
      - 5 uA stated as the ambient limit, with its own bench.
-     - ``ambient`` at the three corners and the crossings (``make ambient``); the model is not built yet
+     - ``ambient`` at the three corners and the crossings (``make ambient``); the model's reserve takes each stage's transfer curve from a ramp of that stage at the corner, so it clips where the transistors do (``model``, 1.23 % at ff_hot against -1.05 % from ``reserve``)
    * - R9
      - A narrow RF spreads by -1.93 dB and +1.94 dB over the corners, leaving 0.06 dB of the 2 dB row.
      - minor
@@ -85,8 +85,8 @@ The channel plan was reviewed before design by readers who had only the specific
    * - S3
      - At ff_hot the band-pass centre falls near 13 kHz and passes a 3.16 uA, 2 kHz interferer with a gain near 2.5, so its output clips and the 30 dB reserve is lost.
      - minor (stretch row)
-     - Open. Confirmed on transistors (-2.12 % at ff_hot). Moving the centre up costs the binding DC output row at ss_cold (doc/notes/reserve-clipping.md).
-     - ``reserve`` (project stretch row reserve_transistors); listed in ``signoff/pending``
+     - Open. Confirmed on transistors (-2.12 % at ff_hot) and on the model (1.23 % at ff_hot). Moving the centre up costs the binding DC output row at ss_cold (doc/notes/reserve-clipping.md).
+     - ``reserve`` (project stretch row reserve_transistors), ``model`` (stretch row dynamic_reserve); listed in ``signoff/pending``
    * - D1
      - Output offset -26.6 to +23.6 nA at 3 sigma against 5 nA, from 3 Vos of the low-pass op-amp and 2 Vos of the inverter (sigma 3.0 mV and 2.6 mV, led by 4/1 lvt loads). Their flicker gave about 14 pA/rtHz at 1 Hz referred to the input.
      - serious

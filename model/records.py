@@ -39,7 +39,7 @@ def selectivity(channel):
     """Output for 100 nA against light frequency: the largest move from the dark output,
     which for a tone off the reference is the beat's amplitude after the low-pass."""
     frequencies = on_grid(list(np.geomspace(10, 200e3, 61)) + list(np.linspace(19e3, 21e3, 21))
-                          + [3 * REFERENCE, 5 * REFERENCE])
+                          + [1e3, 2e3, 3 * REFERENCE, 5 * REFERENCE, 200e3])
     time = channel.grid(LONG_WINDOW)
     dark = np.mean(channel.run(time, np.zeros_like(time)))
     rows = []
