@@ -49,11 +49,21 @@ class Channel:
             return tabulate(lambda f: solve_cell(parameters.cells[cell], parameters.values,
                                                  parameters.bodies, gain[opamp], f))
 
+        channel = cls(tia, fit_error, stage("bpf", "op"), stage("demod", "chop"), stage("lpf", "lp"),
+                      {}, parameters.swing, parameters.curves, parameters.noise)
+        # each op-amp's offset at its input, from its stage's output at rest
         rest = parameters.rest
-        offsets = {"tia": rest["tia_out"], "bpf": rest["bpf_out"],
-                   "inv": rest["inv_out"], "lpf": rest["lpf_out"]}
-        return cls(tia, fit_error, stage("bpf", "op"), stage("demod", "chop"), stage("lpf", "lp"),
-                   offsets, parameters.swing, parameters.curves, parameters.noise)
+        channel.offsets = {stage: rest[f"{stage}_out"] / channel.noise_gain(stage)
+                           for stage in ("tia", "bpf", "inv", "lpf")}
+        return channel
+
+    def noise_gain(self, stage):
+        """Dc gain from the op-amp's input offset to its stage's output: 1 - H(0) for an
+        inverting stage, and 1 for the TIA, whose photodiode is open at dc."""
+        if stage == "tia":
+            return 1.0
+        response = {"bpf": self.bpf, "inv": self.inverter, "lpf": self.lowpass}[stage]
+        return float(np.real(1 - response(np.array([0.0]))[0]))
 
     # single-frequency figures
     def front_end(self, f):
@@ -96,11 +106,14 @@ class Channel:
         clock = high_share(cycle, 0.5 * (time[1] - time[0]) * REFERENCE)
         chop = np.where(np.floor(cycle) % 2 == 0, 1.0, -1.0)
 
-        tia = clip(apply(current, self.tia.transimpedance) + self.offsets["tia"], "tia")
-        bpf = clip(apply(tia, self.bpf) + self.offsets["bpf"], "bpf")
-        inverter = clip(apply(bpf, self.inverter) + self.offsets["inv"] * chop, "inv")
+        def offset(stage):
+            return self.offsets[stage] * self.noise_gain(stage)
+
+        tia = clip(apply(current, self.tia.transimpedance) + offset("tia"), "tia")
+        bpf = clip(apply(tia, self.bpf) + offset("bpf"), "bpf")
+        inverter = clip(apply(bpf, self.inverter) + offset("inv") * chop, "inv")
         selected = clock * bpf + (1 - clock) * inverter
-        return clip(apply(selected, self.lowpass) + self.offsets["lpf"], "lpf")
+        return clip(apply(selected, self.lowpass) + offset("lpf"), "lpf")
 
     def dc_output(self, peak, periods=2, interferer=None, phase=0.0):
         """Mean output for a photocurrent PEAK (1 + sin) at the reference, with an optional

@@ -44,8 +44,11 @@ def test_clock_phase_moves_the_output_as_a_cosine():
 def test_chopped_inverter_offset_averages_out_and_others_do_not():
     offsets = {"tia": 0.0, "bpf": 0.0, "inv": 0.01, "lpf": 0.0}
     assert ideal_channel(offsets=offsets).dc_output(0.0) == pytest.approx(0.0, abs=1e-9)
-    offsets = {"tia": 0.0, "bpf": 0.0, "inv": 0.0, "lpf": 0.003}
+    # the low-pass offset reaches the output times its noise gain of 3
+    offsets = {"tia": 0.0, "bpf": 0.0, "inv": 0.0, "lpf": 0.001}
     assert ideal_channel(offsets=offsets).dc_output(0.0) == pytest.approx(0.003, rel=1e-9)
+    offsets = {"tia": 0.0, "bpf": 0.002, "inv": 0.0, "lpf": 0.0}
+    assert ideal_channel(offsets=offsets).dc_output(0.0) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_odd_window_is_refused():
