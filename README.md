@@ -62,6 +62,12 @@ Every feedback amplifier brings out its op-amp output and the far end of its fee
 
 The TIA core is drawn from the kit's Magic device generators by layout/tia_core.tcl (`make layout` writes build/gds/tia_core.gds). It measures 81.6 µm by 225.1 µm (tia_core.area_um2 = 18374), with the input pair in common centroid between dummies, the mirror interdigitated, RF as four strips between dummy strips and CF and Cc as parallel MIM units. doc/tia_core_layout.png is drawn from the GDS by scripts/plot_layout.py (`make layout-png`). The other cells are still schematics, and doc/notes/undrawable-sizes.md lists their devices that the generators cannot draw yet.
 
+## Model
+
+The channel model in model/ is Python (numpy and scipy). It follows the signal path stage by stage. The TIA is the feedback equation with RF, CF, a two-pole op-amp and the 21 pF at its input, fitted to the drawn core's ac response. The band-pass, the demodulator's inverter and the low-pass are solved node by node from their cells' resistors and capacitors, valued at the corner, around the simulated open-loop gain of their own op-amp. The demodulator applies the clock in time over whole chopper periods, so odd harmonics, phase errors, the inverter's chopped offset and a signal off 20 kHz come out of one calculation. Each stage passes through its own transfer curve, so the model compresses and clips where the transistors do. Noise is the front end's .noise density at the odd harmonics of 20 kHz folded by the square wave, the inverter's white floor for the half of each period it is selected, and the low-pass's own noise.
+
+Every parameter comes from one block run (model/blocks.sp) that the command bench `model` makes at the corner under test through signoff's header and netlist, beside one transistor transient of the whole channel for comparison. `make model-records` runs the long records at tt, ss_cold and ff_hot: linearity from 1 nA to 500 nA, output against light frequency from 10 Hz to 200 kHz, output against the clock's phase, and the dynamic reserve against interferer frequency. Their results, failures included, are in doc/model-records.md.
+
 ## Signal interface
 
 | pin | direction | level and load |
@@ -89,6 +95,8 @@ Two commands do the whole set-up on a fresh machine:
 | `make sim` | installs what is missing, draws the TIA core, then simulates the channel at tt and prints its DC output error and supply current |
 | `make check` | installs what is missing, runs the tests, draws the TIA core, runs `signoff run` whole on `signoff/tia_core.toml` and `signoff/fourel.toml`, and prints `signoff/pending` (this is what CI runs) |
 
-Sweeps too long for CI are make targets whose results are recorded in doc/crossings.md: `make crossings` runs every row's bench at six crossings of process, supply, temperature and passives, and `make ambient` runs the 5 µA ambient bench at the three corners and the crossings.
+`make test` runs the tests alone: the model's stages and figures, and each bench's own measurement lines on stand-in circuits with known answers.
+
+Sweeps too long for CI are make targets whose results are recorded in doc/crossings.md and doc/model-records.md: `make crossings` runs every row's bench at six crossings of process, supply, temperature and passives, `make ambient` runs the 5 µA ambient bench at the three corners and the crossings, and `make model-records` runs the model's long records.
 
 The PDK must be installed under `$PDK_ROOT` (sky130A), with ngspice and Magic on the path.
