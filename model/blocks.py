@@ -4,7 +4,6 @@ The deck model/blocks.sp holds the block circuits. It is run once, with the
 corner's header and cell netlist from signoff, plus one instance of every
 passive device size found in the filter cells, valued at that corner.
 """
-import math
 import os
 import subprocess
 from dataclasses import dataclass, field

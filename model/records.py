@@ -124,6 +124,9 @@ def main():
         "dc_output_mv": output * 1e3,
         "noise_pa": channel.input_noise() * 1e12,
     }
+    for stage, (low, high) in channel.swing.items():
+        summary[f"swing_{stage}_low_v"] = low
+        summary[f"swing_{stage}_high_v"] = high
     (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
 
     peak = max(records["phase"][1], key=lambda row: row[1])

@@ -89,19 +89,14 @@ def fit_tia(frequency, z, top=1e6):
     return tia, float(np.max(error))
 
 
-def merged_nodes(cell):
-    """Node names of a cell with its feedback pin joined to the op-amp output."""
-    output = cell.opamp[2]
-    return {"fb": output}
-
-
 def solve_cell(cell, values, bodies, opamp, frequency):
     """Output over input of a filter cell, from its passives and its op-amp's open-loop gain.
 
     The first port is driven and the op-amp output is the output. A resistor's
     body capacitance to the substrate is split half to each end.
     """
-    rename = merged_nodes(cell)
+    # the level above joins the feedback pin to the op-amp output
+    rename = {"fb": cell.opamp[2]}
     drive = cell.ports[0]
     inp, inn, output = (rename.get(node, node) for node in cell.opamp)
     branches = []
