@@ -13,6 +13,7 @@ let op_ok = abs(v(vmid) - 0.46*v(vdd)) lt 0.05 and abs(v(out) - v(vmid)) lt 0.2
 set opv = $&op_ok
 tran 20n 4m 0 100n
 let vdiff = v(out) - v(vmid)
+let vout = 1e9
 meas tran vout avg vdiff from=3m to=4m
 set dark = $&vout
 
@@ -21,18 +22,19 @@ alterparam ipk=100n
 reset
 tran 20n 4m 0 100n
 let vdiff = v(out) - v(vmid)
+let vout = 1e9
 meas tran vout avg vdiff from=3m to=4m
 set lit = $&vout
 
 let gain = ($lit - $dark)/100
-* a gain more than 6 dB from the nominal 1.273 mV/nA prints a failing figure
+.include benches/gain_check.inc
 let offset_na = 1e6
-if gain > 0.6365e-3 and gain < 2.546e-3
+let measured = abs($dark) lt 1e8 and abs($lit) lt 1e8
+if measured and gain_ok and $opv
   let offset_na = $dark/gain
 end
 if $opv = 0
   echo "operating point not converged to the expected state"
-  let offset_na = 1e6
 end
 let offset_mv = $dark*1e3
 echo "offset_na = $&offset_na"
