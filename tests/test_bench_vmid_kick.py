@@ -1,7 +1,6 @@
 """The vmid sampler bench's sweep of sampling instants, its worst pick over instants and loads, and its gain check."""
 import math
 
-import numpy as np
 import pytest
 
 from benchdeck import run_bench
@@ -14,17 +13,21 @@ INSTANTS = [5e-6 + 3.125e-6 * k for k in range(16)]
 OMEGA = 2 * math.pi * 20e3
 
 
-def gate(time, instant):
-    """The sampler's connect gate over one period, 0 to 1, with the deck's 10 ns edges and 1 us width."""
-    local = (time - instant) % PERIOD
+def shift(instant, kick, phase, bias):
+    """The stand-in's output shift: its weighting averaged over one period under the sampler's connect gate.
+
+    The gate rises over 10 ns from the instant, stays high for 1 us and falls over 10 ns, as in the deck.
+    """
     rise, width = 10e-9, 1e-6
-    return np.clip(np.minimum(local / rise, (2 * rise + width - local) / rise), 0, 1)
-
-
-def shift(instant, kick, phase, bias, scale=1.0):
-    time = np.linspace(0, PERIOD, 500001)
-    weight = gate(time, instant) * (np.sin(OMEGA * time + phase) + bias)
-    return kick * scale * np.trapezoid(weight, time) / PERIOD
+    steps = 20400
+    span = 2 * rise + width
+    total = 0.0
+    for step in range(steps + 1):
+        local = span * step / steps
+        gate = min(local / rise, (span - local) / rise, 1.0)
+        weight = 0.5 if step in (0, steps) else 1.0
+        total += weight * gate * (math.sin(OMEGA * (instant + local) + phase) + bias)
+    return kick * total * (span / steps) / PERIOD
 
 
 def phase_for_peak(instant):
@@ -43,7 +46,7 @@ def test_worst_instant_found_early_and_late(index, tmp_path):
     phase = phase_for_peak(INSTANTS[index])
     figures = kick_bench(tmp_path, kick=1e-3, kickphase=phase, kickbias=0.5)
     shifts = [shift(instant, 1e-3, phase, 0.5) for instant in INSTANTS]
-    worst = int(np.argmax(np.abs(shifts)))
+    worst = max(range(len(shifts)), key=lambda index: abs(shifts[index]))
     assert worst == index
     assert figures["instant_10p_us"] == pytest.approx((INSTANTS[index] % PERIOD) * 1e6, abs=1e-3)
     assert figures["dark_shift_10p_mv"] == pytest.approx(shifts[worst] * 1e3, rel=2e-3)
@@ -55,7 +58,7 @@ def test_negative_lobe_is_the_worst(tmp_path):
     phase = phase_for_peak(INSTANTS[3])
     figures = kick_bench(tmp_path, kick=1e-3, kickphase=phase, kickbias=-0.5)
     shifts = [shift(instant, 1e-3, phase, -0.5) for instant in INSTANTS]
-    worst = int(np.argmax(np.abs(shifts)))
+    worst = max(range(len(shifts)), key=lambda index: abs(shifts[index]))
     assert shifts[worst] < 0
     assert figures["instant_10p_us"] == pytest.approx((INSTANTS[worst] % PERIOD) * 1e6, abs=1e-3)
     assert figures["dark_shift_10p_mv"] == pytest.approx(shifts[worst] * 1e3, rel=2e-3)
