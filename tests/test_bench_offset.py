@@ -1,4 +1,4 @@
-"""The offset bench's dark output as input current and its gain check."""
+"""The offset bench's dark output through the low-pass prediction, as input current, and its gain check."""
 import pytest
 
 from benchdeck import run_bench
@@ -41,8 +41,20 @@ def test_output_off_vmid_at_operating_point_fails(tmp_path):
     assert offset(tmp_path, dark=1e-3, start=0.3)["offset_na"] == FAIL
 
 
-def test_missing_output_fails(tmp_path):
+def test_summing_node_offset_counts_three_times(tmp_path):
+    # an offset of the low-pass op-amp alone reaches the output three times over
+    figures = offset(tmp_path, dark=1e-3, sum=0.5e-3)
+    assert figures["offset_na"] == pytest.approx(1 / 1.273, rel=1e-3)
+
+
+def test_settled_output_off_the_prediction_fails(tmp_path):
+    assert offset(tmp_path, dark=1e-3, lowpass=0.95)["offset_na"] == FAIL
+    assert offset(tmp_path, dark=1e-3, lowpass=1.01)["offset_na"] == pytest.approx(1 / 1.273, rel=1e-3)
+
+
+@pytest.mark.parametrize("node", ["bvd xdut.vd", "binn xdut.xlpf.inn", "bout out"])
+def test_missing_vector_fails(node, tmp_path):
     figures, result = run_bench(
-        DECK, STANDIN, tmp_path, params={"dark": 1e-3}, edit=lambda text: text.replace("bout out ", "bout outx ")
+        DECK, STANDIN, tmp_path, params={"dark": 1e-3}, edit=lambda text: text.replace(node + " ", node + "x ")
     )
     assert figures.get("offset_na", FAIL) == FAIL
