@@ -135,18 +135,18 @@ The channel plan was reviewed before design by readers who had only the specific
    * - E1
      - ``fullscale`` takes no dark run, so offset reads as nonlinearity (-10.5 % on one mismatch sample).
      - serious
-     - Open, listed in ``signoff/pending``.
-     - none yet
+     - ``fullscale`` runs the dark case in the same deck and reads (v500 - v0)/(5 (v100 - v0)) - 1, with the gain check of E2 on v100 - v0. At tt it reads -0.02 %, where the old read gave -0.16 % (``fullscale`` at tt, schematic). On the stand-in, 19.5 mV of dark output reads 0.00 % against -10.6 % without the subtraction.
+     - ``fullscale`` (row full_scale), all corners; ``tests/test_bench_fullscale.py``
    * - E2
      - ``ripple``, ``vmid_kick`` and ``offset`` divide by any positive gain.
      - serious
-     - ``vmid_kick`` and ``ripple_carrier`` print a failing figure unless the gain lies within 6 dB of 1.273 mV/nA. ``ripple`` and ``offset`` are open and listed.
-     - ``vmid_kick``, ``ripple_carrier``
+     - ``ripple``, ``ripple_carrier``, ``vmid_kick``, ``offset`` and ``fullscale`` share one guard (``benches/gain_check.inc``), so each prints a failing figure unless its measured gain lies within 6 dB of 1.273 mV/nA. ``ripple``, ``ripple_carrier`` and ``offset`` read their dark and ripple cases from the low-pass input and summing node after 0.3 ms, which predict the settled output to within 1 uV (``benches/lowpass_average.inc``, checked against 5 ms runs of ``ripple`` at tt, schematic), and fail when the settled output of their 100 nA run lies more than 2 % from its prediction. ``ripple_carrier`` is the ripple deck at 20 kHz through one shared include.
+     - stand-in tests of each bench at 1.08e-4 mV/nA, zero, inverted and just outside and inside 6 dB
    * - E3
      - ``vmid_kick`` samples vmid at one instant, 5 us after the rising edge.
      - serious
-     - Open, listed.
-     - none yet
+     - ``vmid_kick`` screens sixteen sampling instants 3.125 us apart over the whole period at 10 pF and at 1 nF, then settles the worst instant of each load and judges the worse. The worst instant is 48.75 us, with the share ending just before the rising edge. Row vmid_adc_load now reads 0.66 nA at tt and 1.19 nA at ff_hot (``vmid_kick``, schematic), so it is missed at ff_hot. Open (doc/notes/vmid-sampling-instant.md).
+     - ``vmid_kick`` (project row vmid_adc_load), all corners; ``tests/test_bench_vmid_kick.py``
    * - E4
      - ``tia_loop`` reads the margin at the first fall with no phase normalisation.
      - minor
@@ -170,8 +170,8 @@ The channel plan was reviewed before design by readers who had only the specific
    * - E8
      - Mismatch reaches only the offset bench.
      - minor
-     - Open, listed.
-     - none yet
+     - Project row supply_ripple_mismatch holds ``ripple.error_na`` to 1 nA on five fixed-seed mismatch samples at tt, since the ripple error rests on the supply rejection of each op-amp. The samples read 0.32 to 0.37 nA (``ripple``, 5 samples at tt, schematic).
+     - ``ripple`` (project row supply_ripple_mismatch, 5 samples at tt)
    * - V1
      - Cutting the TIA compensation capacitor raises its margin, so that fault would not be caught, and a schematic patch never reaches the drawn core.
      - serious
