@@ -145,7 +145,7 @@ The channel plan was reviewed before design by readers who had only the specific
    * - E3
      - ``vmid_kick`` samples vmid at one instant, 5 us after the rising edge.
      - serious
-     - ``vmid_kick`` screens sixteen sampling instants 3.125 us apart over the whole period at 10 pF and at 1 nF, then settles the worst instant of each load and judges the worse. The worst instant is 48.75 us, with the share ending just before the rising edge. Row vmid_adc_load now reads 0.66 nA at tt and 1.19 nA at ff_hot (``vmid_kick``, schematic), so it is missed at ff_hot. Open (doc/notes/vmid-sampling-instant.md).
+     - ``vmid_kick`` screens sixteen sampling instants 3.125 us apart over the whole period at 10 pF and at 1 nF, then settles the worst instant of each load and judges the worse. The worst share ends just before a clock edge. Row vmid_adc_load now reads 0.66, 0.80 and 1.19 nA at tt, ss_cold and ff_hot (``vmid_kick``, schematic), so it is missed at ff_hot. Open (doc/notes/vmid-sampling-instant.md).
      - ``vmid_kick`` (project row vmid_adc_load), all corners; ``tests/test_bench_vmid_kick.py``
    * - E4
      - ``tia_loop`` reads the margin at the first fall with no phase normalisation.
