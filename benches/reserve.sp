@@ -47,7 +47,9 @@ let vt_peak_v = 1e6
 let out_with_mv = 1e6
 let out_without_mv = 1e6
 let measured = abs($with) lt 1e8 and abs($without) lt 1e8 and $vbpk lt 1e8 and $vtpk lt 1e8
-if measured and $opv and $without gt 0
+let gain = $without/100
+.include benches/gain_check.inc
+if measured and $opv and gain_ok
   let error_pct = 100*($with - $without)/$without
   let vb_peak_v = $vbpk
   let vt_peak_v = $vtpk

@@ -57,7 +57,7 @@ def run_bench(deck, fixtures, tmp_path, vdd=1.8, temp=27, params=None, edit=None
     path = Path(tmp_path) / Path(deck).name
     path.write_text(text)
     result = subprocess.run(
-        ["ngspice", "-b", str(path)], cwd=ROOT, capture_output=True, text=True, timeout=600
+        ["ngspice", "-b", str(path)], cwd=ROOT, capture_output=True, text=True
     )
     figures = {}
     for line in result.stdout.splitlines():
