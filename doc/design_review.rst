@@ -60,7 +60,7 @@ The channel plan was reviewed before design by readers who had only the specific
    * - R10
      - A 10 s offset sample cannot settle the 500 Hz low-pass, and a static-clock operating point misses the inverter offset and charge injection.
      - minor
-     - Each offset sample runs 4 ms with the clock running and averages the last twenty periods.
+     - Each offset sample runs its dark case for 0.3 ms with the clock and chopper running and reads the settled output from the low-pass input and summing node averaged over whole periods, and checks that read against one 4 ms lit run of its own (E2).
      - ``offset`` (row output_offset, 30 samples at tt)
    * - R11
      - CF near 4 pF cannot be one MIM unit from the layout generator.
