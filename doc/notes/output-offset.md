@@ -12,17 +12,17 @@ Chopping removes only the offset of the devices ahead of the chopper. What the s
 
 ## Low-pass op-amp
 
-`opamp_lp` keeps only two pairs of devices ahead of its gain: an nfet_01v8_lvt pair of 120/12 in weak inversion and pfet_01v8_lvt loads of 10/20 in strong inversion, whose gm is about a quarter of the pair's. Its output stage is described in the low-pass output stage note. Figures from scratch runs of the op-amp alone as a follower at vmid:
+`opamp_lp` keeps only two pairs of devices ahead of its gain: an nfet_01v8_lvt pair of 600/20 in weak inversion and pfet_01v8_lvt loads of 10/20 in strong inversion, whose gm is about a quarter of the pair's. Its output stage is described in the low-pass output stage note. Figures from scratch runs of the op-amp alone as a follower at vmid:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sigma(Vos), 60 mismatch samples at tt | 0.32 mV | | |
-| systematic offset | 0.03 mV | | |
-| input noise at 1 Hz (.noise) | 0.57 uV/rtHz | 0.55 uV/rtHz | 0.62 uV/rtHz |
-| input noise at 10 Hz (.noise) | 0.16 uV/rtHz | 0.16 uV/rtHz | 0.18 uV/rtHz |
-| open-loop gain | 73.4 dB | 72.4 dB | 73.1 dB |
+| sigma(Vos), 60 mismatch samples at tt | 0.19 mV | | |
+| systematic offset | 0.02 mV | -0.06 mV | 0.14 mV |
+| input noise at 1 Hz (.noise) | 0.25 uV/rtHz | 0.24 uV/rtHz | 0.27 uV/rtHz |
+| input noise at 10 Hz (.noise) | 0.085 uV/rtHz | 0.084 uV/rtHz | 0.093 uV/rtHz |
+| open-loop gain | 73.1 dB | 72.0 dB | 72.8 dB |
 
-Through the noise gain of 3 and the channel gain of 1.273 mV/nA, 0.57 uV/rtHz is 1.3 pA/rtHz at the input at 1 Hz, and about 2.9 pA rms in 0.1 to 10 Hz if the noise is 1/f. The noise figures are estimates from .noise of the op-amp alone. The chopper moves the inverter's flicker noise to 10 kHz and its odd harmonics, so none of it is counted here. ngspice has no periodic noise analysis, so that part is not simulated.
+The same follower deck reads a sigma(Vos) of 0.24 mV for the 120/12 pair, so the loads now carry most of the offset. Through the noise gain of 3 and the channel gain of 1.273 mV/nA, 0.25 uV/rtHz is 0.58 pA/rtHz at the input at 1 Hz, and about 1.2 pA rms in 0.1 to 10 Hz if the noise is 1/f. The noise figures are estimates from .noise of the op-amp alone. The chopper moves the inverter's flicker noise to 10 kHz and its odd harmonics, so none of it is counted here. ngspice has no periodic noise analysis, so that part is not simulated.
 
 ## Attempts
 
@@ -32,11 +32,12 @@ Through the noise gain of 3 and the channel gain of 1.273 mV/nA, 0.57 uV/rtHz is
 | 2 | low-pass op-amp with a 60/12 pair; inverter chopped, divider of transmission-gate latches, inverter output device 32/1 | -3.18 to +0.77 nA, 4 samples only | the divider missed toggles now and then, so the inverter offset reached the output in some periods, and the inverter kept 0.2 mV of systematic offset |
 | 3 | divider of clocked inverters, inverter output device at the loads' length | -2.23 to +2.92 nA, 30 samples (mean +0.34 nA, sigma 0.86 nA) | met |
 | 4 | low-pass pair doubled to 120/12 for flicker noise | -1.69 to +2.37 nA, 30 samples (mean +0.34 nA, sigma 0.68 nA) | met; the low-pass offset is most of what is left |
+| 5 | low-pass pair 600/20, output mirror 16/8 and new filter values for the channel noise row (see the low-pass noise note) | -1.06 to +1.49 nA, 30 samples (mean +0.21 nA, sigma 0.43 nA) | met |
 
-Attempt 4 is the present design. It was made for the 0.1 to 10 Hz noise figure: with the 60/12 pair the op-amp's noise at 1 Hz was 0.83 uV/rtHz at tt and 0.91 uV/rtHz at ff_hot, which with the front end's 3.4 pA rms would have put the channel near 5.4 pA rms. In attempt 4 the 30 samples read -0.96 nA to +1.68 nA and the measured gain 1.322 to 1.327 mV/nA (`signoff sim signoff/fourel.toml offset --corner tt --samples 30`, schematic).
+Attempt 5 is the present design. In it the 30 samples read -0.65 nA to +1.25 nA and the measured gain 1.320 to 1.327 mV/nA (`signoff sim signoff/fourel.toml offset --corner tt --samples 30`, schematic). Attempt 4 was made for the 0.1 to 10 Hz noise figure: with the 60/12 pair the op-amp's noise at 1 Hz was 0.83 uV/rtHz at tt and 0.91 uV/rtHz at ff_hot, which with the front end's 3.4 pA rms would have put the channel near 5.4 pA rms. In attempt 4 the 30 samples read -0.96 nA to +1.68 nA and the measured gain 1.322 to 1.327 mV/nA (`signoff sim signoff/fourel.toml offset --corner tt --samples 30`, schematic).
 
 ## Low-pass noise in the channel
 
-The low-pass is held by the channel's noise row model_noise, at most 5 pA rms in 0.1 to 10 Hz referred to the input. The model adds the low-pass's own .noise at its output, with its megohm resistors and the op-amp's flicker, to the folded front end and the inverter's white floor. At tt the model reads 4.81 pA rms (`signoff sim signoff/fourel.toml model --corner tt`, extracted TIA core, schematic elsewhere).
+The low-pass is held by the channel's noise row model_noise, at most 5 pA rms in 0.1 to 10 Hz referred to the input. The model adds the low-pass's own .noise at its output, with its megohm resistors and the op-amp's flicker, to the folded front end and the inverter's white floor. The model reads 3.71, 3.98 and 4.84 pA rms at tt, ss_cold and ff_hot (`signoff sim signoff/fourel.toml model`, extracted TIA core, schematic elsewhere), and the low-pass noise note gives each part.
 
 At full scale on the highest-gain crossing (tt, res high, cap low, 1.62 V, -40 C) the output reaches 1.480 V and the low-pass output devices keep 70 mV of saturation margin (scratch run with the 60/12 pair, reading Vds - Vdsat of the output pmos over the transient).
