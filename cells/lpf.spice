@@ -33,8 +33,8 @@ xc1i na vmid sky130_fd_pr__cap_mim_m3_1 w=156.2 l=156.2
 * 75 pF feedback capacitor
 xc2 fb inn sky130_fd_pr__cap_mim_m3_1 w=194 l=194
 
-* 6.8 kohm and 180 pF from the summing node hold the loop crossover well below
-* the transit frequency of the op-amp's large input pair and give phase lead there
+* 6.8 kohm and 180 pF from the summing node lower the feedback factor, because the
+* charge of the op-amp's large input pair lags near crossover, and give phase lead there
 * a bare capacitor there loads the output through c2 and costs margin
 xrn inn nn vss sky130_fd_pr__res_high_po w=2.85 l=60
 xcn nn vss sky130_fd_pr__cap_mim_m3_1 w=300 l=300
