@@ -10,6 +10,6 @@ At 500 nA peak on the highest-gain crossing (tt, res high, cap low, 1.62 V, -40 
 | output pmos Vds - Vdsat | 70 mV | same |
 | output pmos Vdsat | 70 mV | same |
 | full_scale linearity | -0.13 % | fullscale bench, highest-gain crossing |
-| lpf_phase_margin | 65.5, 65.4, 67.0 deg | loops bench at tt, ss_cold, ff_hot |
+| lpf_phase_margin | 61.8, 58.4, 65.5 deg | loops bench at tt, ss_cold, ff_hot, with the low-noise network of doc/notes/lpf-noise.md |
 
 The saturation margin is taken from @m...[vds] and [vdsat] of one output unit over 3 ms to 4 ms of the 500 nA run.
