@@ -37,6 +37,24 @@ Rows that the specification binds at the typical corner only (supply_current, dc
 
 Every value lies within its row's limits.
 
+## Loops and model with the low-noise low-pass
+
+The low-pass was redesigned for noise after the table above was made (doc/notes/lpf-noise.md), and `vmid_kick`, `fullscale`, `ripple` and `ripple_carrier` have since changed how they measure (E1 to E3 of doc/design_review.rst). The rows lpf_phase_margin, vmid_adc_load, full_scale, supply_ripple and carrier_ripple above are therefore from the earlier circuit and benches. The loops and the model were run again at the crossings on the present circuit (`signoff sim sweeps/crossings.toml loops model --samples 0`, extracted TIA core, schematic elsewhere), and the table below, written by scripts/record_sweep.py, replaces the loop rows above. The other benches have not been run again at the crossings.
+
+| row | limit | ss_cold_hipass | ff_hot_lowv_lopass | tt_cold_lowv_maxgain | tt_hot_highv_lopass | tt_cold | tt_hot |
+|---|---|---|---|---|---|---|---|
+| model_agreement | at most 5 % | 0.1157 (not bound here) | 0.3253 (not bound here) | 0.2641 (not bound here) | 0.2601 (not bound here) | 0.2219 (not bound here) | 0.3153 (not bound here) |
+| dynamic_reserve | at most 1 % | 0.6044 | 0.2108 | 0.2182 | 0.001487 | 0.006218 | 0.1909 |
+| bpf_phase_margin | at least 45 deg | 77.18 | 70.11 | 70.48 | 58.64 | 67.79 | 63.03 |
+| demod_phase_margin | at least 45 deg | 94.25 | 89.79 | 94.81 | 92.7 | 96.63 | 95.33 |
+| lpf_phase_margin | at least 45 deg | 69.45 | 54.77 | 60.61 | 54.9 | 63.06 | 61.58 |
+| vmid_phase_margin | at least 45 deg | 66.48 | 63.61 | 66.03 | 66.71 | 67.87 | 67.79 |
+| vmid_max_load | at least 45 deg | 70.01 | 66.63 | 66.25 | 66.71 | 68.46 | 68.83 |
+| model_dc_output | at least -1, at most 1 dB | -0.5756 (not bound here) | -0.5959 (not bound here) | 1.26 (not bound here) | -0.6411 (not bound here) | 0.2215 (not bound here) | 0.5556 (not bound here) |
+| model_noise | at most 5 pA | 3.629 | 4.56 | 3.134 | 4.56 | 3.328 | 4.242 |
+
+Every value lies within its row's limits.
+
 ## Ambient light
 
 The `ambient` bench adds 5 uA of DC photocurrent to the 100 nA signal and compares the DC output with a dark run of the same signal in the same deck. It also sweeps the ambient current to find where the TIA input has moved 1 mV from where it sits in the dark (the op-amp's own offset puts it a few mV off vmid), and reads the TIA output's distance to the supply at 5 uA. It was run at the three CI corners and at every crossing. The least headroom, and so the ambient case, is at tt_cold_lowv_maxgain (321 mV), where the output moves by -0.07 %. The lowest ambient limit is 5.71 uA, at ff_hot_lowv_lopass.
