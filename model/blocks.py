@@ -20,7 +20,7 @@ PASSIVE_FREQUENCY = 20e3
 RAMP_START = 1e-3
 RAMP_LENGTH = 20e-3
 CURVE_FLOOR = 1e-4
-OUTPUTS = ("rest.txt", "passive_op.txt", "ac.txt", "passive_ac.txt", "swing.txt",
+OUTPUTS = ("rest.txt", "passive_op.txt", "ac.txt", "passive_ac.txt", "swing.txt", "swing_lpf.txt",
            "noise_front.txt", "noise_inv.txt", "noise_lpf.txt")
 
 
@@ -90,16 +90,21 @@ def passive_lines(cells):
     return sizes, netlist, op_lines, ac_lines
 
 
-def compose_deck(corner, cells):
-    """The block deck with header, netlist and passives, its includes made absolute."""
-    sizes, netlist, op_lines, ac_lines = passive_lines(cells)
-    body = (ROOT / "model" / "blocks.sp").read_text()
-    title, _, body = body.partition("\n")
+def with_corner(corner, deck, netlist=()):
+    """A deck of model/ behind the corner's header and netlist, its includes made absolute."""
+    title, _, body = (ROOT / "model" / deck).read_text().partition("\n")
     body = body.replace(".include cells/", f".include {ROOT}/cells/")
+    head = [title, f".include {corner.header}", f".include {corner.netlist}", *netlist]
+    return "\n".join(head) + "\n" + body
+
+
+def compose_deck(corner, cells):
+    """The block deck with one instance of each passive size of the filter cells."""
+    sizes, netlist, op_lines, ac_lines = passive_lines(cells)
+    body = with_corner(corner, "blocks.sp", netlist)
     body = body.replace("PASSIVE_OP", "\n".join(op_lines))
     body = body.replace("PASSIVE_AC", "\n".join(ac_lines))
-    head = [title, f".include {corner.header}", f".include {corner.netlist}", *netlist]
-    return sizes, "\n".join(head) + "\n" + body
+    return sizes, body
 
 
 def read_table(path):
@@ -173,20 +178,25 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def run_deck(folder, name, text, marker):
+    """Runs one deck in the run folder, and fails on an ngspice error or a missing end marker."""
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("Error")]
+    if result.returncode != 0 or errors or marker not in result.stdout:
+        raise BlockRunError(f"{name} failed, see {folder / (name + '.log')}")
+
+
 def run_blocks(corner):
     cells = {name: read_cell(ROOT / path, name) for name, path in FILTER_CELLS.items()}
     sizes, deck = compose_deck(corner, cells)
     folder = corner.folder
     write_spiceinit(folder)
-    (folder / "model_blocks.sp").write_text(deck)
     for name in OUTPUTS:
         (folder / name).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "model_blocks.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / "model_blocks.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("Error")]
-    if result.returncode != 0 or errors or "model blocks done" not in result.stdout:
-        raise BlockRunError(f"block run failed, see {folder / 'model_blocks.log'}")
+    run_deck(folder, "model_blocks", deck, "model blocks done")
+    run_deck(folder, "model_swing", with_corner(corner, "swing.sp"), "model swing done")
     return read_parameters(folder, cells, sizes)
 
 
@@ -211,11 +221,13 @@ def read_parameters(folder, cells, sizes):
     ramp = read_table(folder / "swing.txt")
     share = (ramp["time"] - RAMP_START) / RAMP_LENGTH
     swing, curves = {}, {}
-    for stage, column, span in (("tia", "tia_v", 40e-6), ("inv", "inv_v", 1.0),
-                                ("lpf", "lpf_v", 1.0), ("bpf", "op_v", 0.2)):
-        drive = span * (2 * share - 1)
-        swing[stage] = swing_limits(drive, ramp[column])
-        curves[stage] = stage_curve(drive, ramp[column], swing[stage])
+    sweeps = [(stage, span * (2 * share - 1), ramp[column])
+              for stage, column, span in (("tia", "tia_v", 40e-6), ("inv", "inv_v", 1.0), ("bpf", "op_v", 0.2))]
+    lowpass = read_table(folder / "swing_lpf.txt")
+    sweeps.append(("lpf", lowpass["v-sweep"], lowpass["lpf_v"]))
+    for stage, drive, output in sweeps:
+        swing[stage] = swing_limits(drive, output)
+        curves[stage] = stage_curve(drive, output, swing[stage])
 
     noise = {}
     for name in ("front", "inv", "lpf"):

@@ -26,7 +26,7 @@ rdclk dclkx dclk 1k
 
 * low-pass driven from vmid through the selector's on resistance
 xlpf lin lout lout vmid1 ibl1 vdd 0 lpf
-vlin linx vmid1 dc 0 pwl(0 0 1m -1 21m 1)
+vlin linx vmid1 dc 0
 rlin linx lin 1k
 clout lout 0 10p
 
@@ -88,15 +88,16 @@ let lp_im = imag(lp_gain)
 wrdata ac.txt tia_re tia_im bpf_re bpf_im op_re op_im chop_re chop_im lp_re lp_im
 PASSIVE_AC
 
-* swing of each stage
+* swing of the fast stages
 * a slow ramp on each drive in one transient, because a dc sweep of the
 * whole deck re-solves the held demodulator latches at every point
+* the low-pass has a deck of its own (model/swing.sp): its slow loop comes out
+* of clipping with a transient that a ramp would read as expansion
 tran 20u 21m 1m 20u
 let tia_v = v(vt) - v(vmid1)
 let inv_v = v(dinv) - v(vmid1)
-let lpf_v = v(lout) - v(vmid1)
 let op_v = v(opo) - v(vmid2)
-wrdata swing.txt tia_v inv_v lpf_v op_v
+wrdata swing.txt tia_v inv_v op_v
 
 * noise densities
 * the demodulator and low-pass drives get their ac only now, so the ac run above is clean

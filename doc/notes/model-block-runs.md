@@ -13,3 +13,7 @@ The first deck swept each stage's drive with `dc`, 321 to 401 points a stage. Ev
 ## Step noise in the stage curves
 
 The first stage curves were the ramp's output against a straight line through the middle half of the swing. The ramp's 1000 steps put a few tens of microvolts of step-to-step error on the curve, and a small signal that stayed within one or two steps saw a slope 0.4 % off. The model's output then read 0.4 % low below 20 nA against 100 nA. The line now has the stage's slope at rest, and departures under 0.1 mV are taken as zero, so small signals follow the ac response alone and the 500 nA point still shows the low-pass's compression (-0.10 % at tt).
+
+## The low-pass coming out of clipping
+
+With the low-noise low-pass, the ramp of the block deck drove the low-pass from one clipped end to the other. Its loop came out of clipping with a slow transient, which the stage curve read as 15 mV of expansion at 0.7 V and 79 mV at 0.8 V at tt. The model's linearity record then read -0.79 % at 400 nA and +0.53 % at 500 nA at tt, against -0.02 % at 500 nA on transistors (`fullscale`). The low-pass is now swept at dc in a deck of its own (model/swing.sp), the low-pass alone with its bias, where no latch slows the sweep. It reads no departure above 0.1 mV up to 0.7 V at tt.
