@@ -1,0 +1,197 @@
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import datasheet_tables as tables  # noqa: E402
+
+CASE = Path("tests/cases/datasheet")
+
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def copy_run(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASE / "run", folder)
+    return folder
+
+
+def electrical(folder, pending=CASE / "pending", signoff=True):
+    run = tables.Run([folder], "example run", signoff=signoff)
+    lines = tables.electrical_table([(run, str(CASE / "config.toml"), "demo")], tables.load_pending(pending))
+    return {line.split(" | ")[0].lstrip("| "): line.strip("| ").split(" | ") for line in lines[2:]}
+
+
+# known answer
+
+def test_rows_of_both_files_with_their_spread_and_result():
+    rows = electrical(CASE / "run")
+    assert list(rows) == ["gain", "current", "agreement", "margin", "reserve"]
+    assert rows["gain"] == ["gain", "specification", "98 to 102", "dBohm", "amp", "schematic, extracted TIA core",
+                            "98.5", "100", "101.5", "pass"]
+    assert rows["current"][6:] == ["", "300", "", "pass"]
+    assert rows["current"][2] == "≤ 500 at tt"
+    assert rows["agreement"][9] == "open, not built"
+    assert rows["margin"][1] == "project"
+    assert rows["margin"][6:] == ["44", "60", "70", "open"]
+    assert rows["reserve"][2] == "±1"
+    assert rows["reserve"][6:] == ["−1.5", "0.1", "0.3", "missed (stretch)"]
+
+
+def test_spread_is_the_same_whatever_the_order_of_the_values(tmp_path):
+    folder = copy_run(tmp_path)
+    values = folder / "spec" / "values.csv"
+    header, *lines = values.read_text().splitlines()
+    values.write_text("\n".join([header, *reversed(lines)]) + "\n")
+    assert electrical(folder)["gain"][6:9] == ["98.5", "100", "101.5"]
+
+
+def test_row_missed_and_not_pending_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("demo:spec:agreement  the model is not built yet\n")
+    rows = electrical(CASE / "run", pending=pending)
+    assert rows["margin"][9] == "fail"
+
+
+def test_run_without_report_judges_values_itself(tmp_path):
+    folder = copy_run(tmp_path)
+    (folder / "report.json").unlink()
+    rows = electrical(folder, signoff=False)
+    assert rows["gain"][9] == "pass"
+    assert rows["margin"][9] == "open"
+
+
+def test_bench_figures_from_the_run_log():
+    run = tables.Run([CASE / "run"], "example run")
+    assert run.figure("amp", "gain_db", "ss_cold") == 98.5
+    assert run.figure("amp", "zt20", "tt") == 100.0
+    assert run.report_figure("demo.area_um2") == pytest.approx(18373.7875)
+
+
+def test_blocks_are_rewritten_in_place(tmp_path):
+    page = (CASE / "page.md").read_text()
+    text = tables.replace_blocks(page, {"electrical": ["| a |", "|---|"], "phase-lag": ["none"]})
+    assert "stale table" not in text
+    assert "<!-- begin electrical -->\n| a |\n|---|\n<!-- end electrical -->" in text
+    assert "<!-- begin phase-lag -->\nnone\n<!-- end phase-lag -->" in text
+    assert "Text between the blocks stays." in text
+
+
+def test_phase_lag_gives_the_clock_delay():
+    model = {corner: {"phase_lag_deg": lag} for corner, lag in zip(tables.CORNERS, [36.0, 18.0, 72.0])}
+    lines = tables.phase_table(model)
+    assert lines[2] == "| channel phase lag at 20 kHz | ° | 36 | 18 | 72 |"
+    assert lines[3] == "| clock delay for the largest output | µs | 5 | 2.5 | 10 |"
+
+
+# missing inputs
+
+def test_missing_report_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    (folder / "report.json").unlink()
+    with pytest.raises(tables.TableError, match="report.json is missing"):
+        tables.Run([folder], "example run")
+
+
+def test_row_absent_from_the_values_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.open() if not line.startswith("current,")))
+    with pytest.raises(tables.TableError, match="row current has no value and is not pending"):
+        electrical(folder)
+
+
+def test_corner_absent_from_the_values_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.open() if not line.startswith("gain,ff_hot")))
+    with pytest.raises(tables.TableError, match="row gain has no value at ff_hot"):
+        electrical(folder)
+
+
+def test_row_absent_from_the_report_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    report = json.loads((folder / "report.json").read_text())
+    report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"]
+                                         if item["name"] != "margin"]
+    (folder / "report.json").write_text(json.dumps(report))
+    with pytest.raises(tables.TableError, match="row margin is not in report.json"):
+        electrical(folder)
+
+
+def test_missing_printed_figure_fails():
+    run = tables.Run([CASE / "run"], "example run")
+    with pytest.raises(tables.TableError, match="printed no idd_ua"):
+        run.figure("amp", "idd_ua", "tt")
+    with pytest.raises(tables.TableError, match="no run of channel at tt"):
+        run.figure("channel", "dc_out_mv", "tt")
+
+
+def test_missing_model_summary_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="summary.json is missing"):
+        tables.read_model(tmp_path, ["phase_lag_deg"])
+
+
+def test_missing_block_fails():
+    with pytest.raises(tables.TableError, match="no marked block key-parameters"):
+        tables.replace_blocks((CASE / "page.md").read_text(), {"key-parameters": ["x"]})
+
+
+# garbled inputs
+
+@pytest.mark.parametrize("garbled", ["1.2.3", "nan", "", "12 dB", "inf"])
+def test_garbled_value_fails(tmp_path, garbled):
+    folder = copy_run(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("gain,ss_cold,98.5,", f"gain,ss_cold,{garbled},"))
+    with pytest.raises(tables.TableError, match="line 3"):
+        tables.Run([folder], "example run")
+
+
+def test_garbled_printed_figure_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    log = folder / "spec" / "amp" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("out_mv = 127.3", "out_mv = 1.27e+0x2"))
+    run = tables.Run([folder], "example run")
+    with pytest.raises(tables.TableError, match="amp.out_mv at tt"):
+        run.figure("amp", "out_mv", "tt")
+
+
+def test_garbled_report_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    (folder / "report.json").write_text('{"verdict": "PASS", "checks": ')
+    with pytest.raises(tables.TableError, match="not JSON"):
+        tables.Run([folder], "example run")
+
+
+def test_report_that_passes_a_missed_row_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    report = (folder / "report.json").read_text()
+    (folder / "report.json").write_text(report.replace('"name": "margin", "status": "fail"',
+                                                      '"name": "margin", "status": "pass"'))
+    with pytest.raises(tables.TableError, match="passed in report.json but its values miss"):
+        electrical(folder)
+
+
+def test_unknown_status_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    report = (folder / "report.json").read_text()
+    (folder / "report.json").write_text(report.replace('"name": "gain", "status": "pass"',
+                                                      '"name": "gain", "status": "maybe"'))
+    with pytest.raises(tables.TableError, match="unknown status 'maybe'"):
+        electrical(folder)
+
+
+def test_garbled_model_summary_fails(tmp_path):
+    for corner in tables.CORNERS:
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "summary.json").write_text(json.dumps({"phase_lag_deg": "thirty"}))
+    with pytest.raises(tables.TableError, match="phase_lag_deg"):
+        tables.read_model(tmp_path, ["phase_lag_deg"])
