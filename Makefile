@@ -46,3 +46,13 @@ ambient: setup layout
 
 clean:
 	rm -rf build
+
+# datasheet curves from the model's records, and its tables from the sign-off reports
+.PHONY: curves datasheet
+
+curves: model-records
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
+	python3 scripts/plot_curves.py build/model doc
+
+datasheet: model-records
+	python3 scripts/datasheet_tables.py
