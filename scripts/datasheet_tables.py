@@ -4,7 +4,6 @@ import csv
 import json
 import math
 import re
-import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -15,10 +14,12 @@ CORE_CONFIG = "signoff/tia_core.toml"
 PENDING = "signoff/pending"
 DATASHEET = "doc/datasheet.md"
 CARRIER_US = 50.0
+UNITS = {"uA": "µA", "us": "µs", "deg": "°", "dBohm": "dBΩ", "pA/rtHz": "pA/√Hz"}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 EXTRACTED = re.compile(r"^\* (\w+), extracted", re.M)
+SAMPLED = re.compile(r"^(\S+) of (\d+) samples$")
 BLOCK = re.compile(r"(<!-- begin ([a-z-]+) -->\n)(.*?)(<!-- end \2 -->)", re.S)
 
 
@@ -159,6 +160,9 @@ class Run:
             path = folder / "spec" / bench / corner
             if path.is_dir():
                 return path
+            samples = sorted((folder / "spec" / bench).glob(f"{corner}_sample_*"))
+            if samples:
+                return samples[0]
         raise TableError(f"{self.label}: no run of {bench} at {corner}")
 
     def _log(self, bench, corner):
@@ -221,24 +225,32 @@ def limit_text(row):
     return text
 
 
+def unit_text(row):
+    return UNITS.get(row["unit"], row["unit"])
+
+
 def within(value, row):
     return (row["min"] is None or value >= row["min"]) and (row["max"] is None or value <= row["max"])
 
 
 def corner_values(run, row):
-    """Values at each corner, and the judged spread for a sampled row."""
-    found = run.values.get(row["name"], [])
+    """Values at each corner, and the ends of a sampled row's spread with their sample count."""
     plain = {}
-    sampled = {}
-    for where, value, netlist in found:
-        corner, _, sample = where.partition("#")
+    spread = {}
+    netlists = set()
+    for where, value, netlist in run.values.get(row["name"], []):
+        corner, _, statistic = where.partition(",")
         if corner not in CORNERS:
             raise TableError(f"{run.label}: row {row['name']} has a value at an unknown corner {where!r}")
-        if sample:
-            sampled.setdefault(corner, []).append(value)
-        else:
+        netlists.add(netlist)
+        if not statistic:
             plain[corner] = value
-    return plain, sampled, {netlist for _, _, netlist in found}
+            continue
+        match = SAMPLED.match(statistic.strip())
+        if not match:
+            raise TableError(f"{run.label}: row {row['name']} has an unread statistic {where!r}")
+        spread.setdefault((corner, match.group(1), int(match.group(2))), []).append(value)
+    return plain, spread, netlists
 
 
 def netlist_text(run, row, netlists):
@@ -261,18 +273,18 @@ def electrical_row(run, row, pending, config_name):
 
     if not plain and not sampled:
         if pending_keys & pending:
-            return [row["name"], origin, limit_text(row), row["unit"], row["bench"], "", "", "", "", "open, not built"]
+            return [row["name"], origin, limit_text(row), unit_text(row), row["bench"], "", "", "", "", "open, not built"]
         raise TableError(f"{run.label}: row {row['name']} has no value and is not pending")
 
     if row["samples"]:
         if row["statistic"] != "3sigma":
             raise TableError(f"row {row['name']}: statistic {row['statistic']!r} is not tabulated")
-        values = [value for corner in bound for value in sampled.get(corner, [])]
-        if len(values) < row["samples"]:
-            raise TableError(f"{run.label}: row {row['name']} has {len(values)} of {row['samples']} samples")
-        mean = statistics.fmean(values)
-        sigma = statistics.stdev(values)
-        low, typical, high = mean - 3 * sigma, mean, mean + 3 * sigma
+        ends = [values for (corner, statistic, count), values in sampled.items()
+                if corner in bound and statistic == "3sigma" and count == row["samples"]]
+        if len(ends) != 1 or len(ends[0]) != 2:
+            raise TableError(f"{run.label}: row {row['name']} lacks its mean ± 3 sigma of {row['samples']} samples")
+        low, high = sorted(ends[0])
+        typical = (low + high) / 2
         judged = [low, high]
     else:
         missing = [corner for corner in bound if corner not in plain]
@@ -287,23 +299,28 @@ def electrical_row(run, row, pending, config_name):
         raise TableError(f"{run.label}: row {row['name']} has the unknown status {status!r}")
     if row["stretch"]:
         result = "met (stretch)" if met else "missed (stretch)"
-    elif status is not None and status != "pass" or status is None and not met:
+    elif status is None:
+        result = "met" if met else "open" if pending_keys & pending else "missed"
+    elif status != "pass":
         result = "open" if pending_keys & pending else "fail"
     else:
         result = "pass"
     if status == "pass" and not met and not row["stretch"]:
         raise TableError(f"{run.label}: row {row['name']} passed in report.json but its values miss the limit")
 
-    return [row["name"], origin, limit_text(row), row["unit"], row["bench"],
+    return [row["name"], origin, limit_text(row), unit_text(row), row["bench"],
             netlist_text(run, row, netlists), text_of(low), text_of(typical), text_of(high), result]
 
 
 def electrical_table(sources, pending):
     header = ["row", "from", "limit", "unit", "bench", "netlist", "min", "typ (tt)", "max", "result"]
     lines = table_lines(header)
-    for run, config, config_name in sources:
+    for index, (run, config, config_name) in enumerate(sources):
         for row in load_rows(config):
-            lines.append(table_line(electrical_row(run, row, pending, config_name)))
+            cells = electrical_row(run, row, pending, config_name)
+            if index:
+                cells[0] = f"{config_name}: {cells[0]}"
+            lines.append(table_line(cells))
     return lines
 
 
@@ -333,10 +350,6 @@ APPLICATION_FIGURES = [
     ("TIA −3 dB bandwidth", "kHz", "tia_ac", "bw_khz"),
     ("TIA loop gain at 20 kHz", "dB", "tia_loop", "lg20_db"),
     ("TIA bias current", "µA", "startup", "iref_ua"),
-    ("bias settling, 1 µs supply ramp", "µs", "startup", "settle_fast_us"),
-    ("bias settling, 1 ms supply ramp", "µs", "startup", "settle_slow_us"),
-    ("vmid settling, 1 µs supply ramp", "ms", "vmid_settle", "settle_fast_ramp_ms"),
-    ("vmid settling, 1 ms supply ramp", "ms", "vmid_settle", "settle_slow_ramp_ms"),
     ("vmid dip from a 10 pF sample, 10 pF on vmid", "mV", "vmid_kick", "kick_10p_mv"),
     ("vmid dip from a 10 pF sample, 1 nF on vmid", "mV", "vmid_kick", "kick_1n_mv"),
     ("output error from vmid sampling, 10 pF on vmid", "nA", "vmid_kick", "error_10p_na"),
@@ -365,7 +378,7 @@ def key_parameters_table(channel, core, corners, model):
     for name, unit, source, origin in KEY_PARAMETERS:
         values = {corner: key_value(source, corner, channel, core, corners, model) for corner in CORNERS}
         if source[0] == "model" and model is None:
-            lines.append(table_line([name, unit, "", "", "", f"{origin}; the model is not built yet"]))
+            lines.append(table_line([name, unit, "", "", "", f"{origin}; not built yet"]))
             continue
         spread = [value for value in values.values() if value is not None]
         low, high = (min(spread), max(spread)) if len(spread) > 1 else (None, None)
@@ -439,16 +452,21 @@ def build_blocks(channel, core, model, pending):
     corners = load_corners(CHANNEL_CONFIG)
     channel_text = run_label(channel, f"signoff run {CHANNEL_CONFIG}")
     core_text = run_label(core, f"signoff run {CORE_CONFIG}")
-    model_text = "the model's summary.json at each corner" if model else "no model run, since the model is not built yet"
     note = f"Generated by scripts/datasheet_tables.py from {channel_text} and {core_text}"
+    if model:
+        model_text = "Generated by scripts/datasheet_tables.py from the model's summary.json at each corner."
+        key_note = f"{note}, and from the model's summary.json."
+    else:
+        model_text = "Generated by scripts/datasheet_tables.py. The model is not built yet, so it gives no figure."
+        key_note = f"{note}. The model is not built yet, so it gives no figure."
 
     electrical = electrical_table([(channel, CHANNEL_CONFIG, "fourel"), (core, CORE_CONFIG, "tia_core")], pending)
     return {
-        "key-parameters": [f"{note}, with {model_text}.", ""] + key_parameters_table(channel, core, corners, model),
+        "key-parameters": [key_note, ""] + key_parameters_table(channel, core, corners, model),
         "electrical": [f"{note}.", ""] + electrical,
         "application": [f"Generated by scripts/datasheet_tables.py from {channel_text}.", ""]
         + application_table(channel),
-        "phase-lag": [f"Generated by scripts/datasheet_tables.py from {model_text}.", ""] + phase_table(model),
+        "phase-lag": [model_text, ""] + phase_table(model),
     }
 
 

@@ -33,12 +33,14 @@ def electrical(folder, pending=CASE / "pending", signoff=True):
 
 def test_rows_of_both_files_with_their_spread_and_result():
     rows = electrical(CASE / "run")
-    assert list(rows) == ["gain", "current", "agreement", "margin", "reserve"]
-    assert rows["gain"] == ["gain", "specification", "98 to 102", "dBohm", "amp", "schematic, extracted TIA core",
+    assert list(rows) == ["gain", "current", "agreement", "offset", "margin", "reserve"]
+    assert rows["gain"] == ["gain", "specification", "98 to 102", "dBΩ", "amp", "schematic, extracted TIA core",
                             "98.5", "100", "101.5", "pass"]
     assert rows["current"][6:] == ["", "300", "", "pass"]
     assert rows["current"][2] == "≤ 500 at tt"
     assert rows["agreement"][9] == "open, not built"
+    assert rows["offset"][2] == "±5 at 3σ, 30 samples"
+    assert rows["offset"][6:] == ["−1.5", "0.5", "2.5", "met (stretch)"]
     assert rows["margin"][1] == "project"
     assert rows["margin"][6:] == ["44", "60", "70", "open"]
     assert rows["reserve"][2] == "±1"
@@ -56,15 +58,26 @@ def test_spread_is_the_same_whatever_the_order_of_the_values(tmp_path):
 def test_row_missed_and_not_pending_fails(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("demo:spec:agreement  the model is not built yet\n")
-    rows = electrical(CASE / "run", pending=pending)
-    assert rows["margin"][9] == "fail"
+    assert electrical(CASE / "run", pending=pending)["margin"][9] == "fail"
+    folder = copy_run(tmp_path)
+    (folder / "report.json").unlink()
+    assert electrical(folder, pending=pending, signoff=False)["margin"][9] == "missed"
+
+
+def test_rows_of_a_second_configuration_carry_its_name():
+    run = tables.Run([CASE / "run"], "example run")
+    config = str(CASE / "config.toml")
+    pending = tables.load_pending(CASE / "pending") | {"core:spec:agreement", "core:spec:margin"}
+    lines = tables.electrical_table([(run, config, "demo"), (run, config, "core")], pending)
+    assert lines[2].startswith("| gain | ")
+    assert lines[2 + 6].startswith("| core: gain | ")
 
 
 def test_run_without_report_judges_values_itself(tmp_path):
     folder = copy_run(tmp_path)
     (folder / "report.json").unlink()
     rows = electrical(folder, signoff=False)
-    assert rows["gain"][9] == "pass"
+    assert rows["gain"][9] == "met"
     assert rows["margin"][9] == "open"
 
 
@@ -82,6 +95,11 @@ def test_blocks_are_rewritten_in_place(tmp_path):
     assert "<!-- begin electrical -->\n| a |\n|---|\n<!-- end electrical -->" in text
     assert "<!-- begin phase-lag -->\nnone\n<!-- end phase-lag -->" in text
     assert "Text between the blocks stays." in text
+
+
+def test_transimpedance_in_kilohm():
+    assert tables.convert_kohm(100.0) == pytest.approx(100.0)
+    assert tables.convert_kohm(106.0206) == pytest.approx(200.0, rel=1e-5)
 
 
 def test_phase_lag_gives_the_clock_delay():
@@ -119,10 +137,27 @@ def test_corner_absent_from_the_values_fails(tmp_path):
 def test_row_absent_from_the_report_fails(tmp_path):
     folder = copy_run(tmp_path)
     report = json.loads((folder / "report.json").read_text())
-    report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"]
-                                         if item["name"] != "margin"]
+    items = report["checks"]["spec"]["items"]
+    report["checks"]["spec"]["items"] = [item for item in items if item["name"] != "margin"]
     (folder / "report.json").write_text(json.dumps(report))
     with pytest.raises(tables.TableError, match="row margin is not in report.json"):
+        electrical(folder)
+
+
+@pytest.mark.parametrize("where", ["tt, 3sigma of 29 samples", "tt, sigma of 30 samples", "tt, 3sigma of thirty"])
+def test_sampled_row_without_its_spread_fails(tmp_path, where):
+    folder = copy_run(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("tt, 3sigma of 30 samples", where))
+    with pytest.raises(tables.TableError, match="row offset"):
+        electrical(folder)
+
+
+def test_sampled_row_with_one_end_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.open() if not line.endswith(",-1.5,nA,schematic\n")))
+    with pytest.raises(tables.TableError, match="lacks its mean ± 3 sigma"):
         electrical(folder)
 
 
@@ -171,20 +206,24 @@ def test_garbled_report_fails(tmp_path):
         tables.Run([folder], "example run")
 
 
+def set_status(folder, row, status):
+    report = json.loads((folder / "report.json").read_text())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == row:
+            item["status"] = status
+    (folder / "report.json").write_text(json.dumps(report))
+
+
 def test_report_that_passes_a_missed_row_fails(tmp_path):
     folder = copy_run(tmp_path)
-    report = (folder / "report.json").read_text()
-    (folder / "report.json").write_text(report.replace('"name": "margin", "status": "fail"',
-                                                      '"name": "margin", "status": "pass"'))
+    set_status(folder, "margin", "pass")
     with pytest.raises(tables.TableError, match="passed in report.json but its values miss"):
         electrical(folder)
 
 
 def test_unknown_status_fails(tmp_path):
     folder = copy_run(tmp_path)
-    report = (folder / "report.json").read_text()
-    (folder / "report.json").write_text(report.replace('"name": "gain", "status": "pass"',
-                                                      '"name": "gain", "status": "maybe"'))
+    set_status(folder, "gain", "maybe")
     with pytest.raises(tables.TableError, match="unknown status 'maybe'"):
         electrical(folder)
 

@@ -40,3 +40,13 @@ figure = "model.agreement_pct"
 max = 5
 unit = "%"
 corners = ["tt"]
+
+[[spec]]
+name = "offset"
+figure = "amp.offset_na"
+min = -5
+max = 5
+unit = "nA"
+samples = 30
+statistic = "3sigma"
+stretch = true

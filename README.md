@@ -62,17 +62,21 @@ Every feedback amplifier brings out its op-amp output and the far end of its fee
 
 The TIA core is drawn from the kit's Magic device generators by layout/tia_core.tcl (`make layout` writes build/gds/tia_core.gds). It measures 81.6 µm by 225.1 µm (tia_core.area_um2 = 18374), with the input pair in common centroid between dummies, the mirror interdigitated, RF as four strips between dummy strips and CF and Cc as parallel MIM units. doc/tia_core_layout.png is drawn from the GDS by scripts/plot_layout.py (`make layout-png`). The other cells are still schematics, and doc/notes/undrawable-sizes.md lists their devices that the generators cannot draw yet.
 
+## Key parameters
+
+The channel runs from 1.62 V to 1.98 V over −40 °C to 125 °C and detects light modulated at 20 kHz. Its nominal output is 1.273 mV per nA of peak photocurrent above `vmid`, up to the full scale of 500 nA. doc/datasheet.md gives every key parameter as minimum, typical and maximum over the corners, the electrical characteristics row by row, the typical performance curves and the application notes (clock alignment, ambient light, `vmid` loading, start-up and bring-up).
+
 ## Signal interface
 
 | pin | direction | level and load |
 |---|---|---|
-| iin | input | photodiode cathode, photodiode up to 20 pF to vss with its wire, ambient photocurrent up to 5 µA |
-| clk | input | reference clock, 0 to vdd, high while the modulated light is on, bench source 1 kΩ with 10 ns edges |
+| iin | input | photodiode cathode, anode on vss, held at `vmid` by the TIA. Up to 20 pF of photodiode and 1 pF of wire, ambient photocurrent up to 5 µA |
+| clk | input | reference clock, 0 to vdd at 20 kHz, high while the modulated light is on. The benches drive it through 1 kΩ with 10 ns edges |
 | out | output | vmid + 1.273 mV per nA of peak photocurrent in phase with clk, read against vmid, up to 10 pF of ADC sampling load |
-| vmid | output | 0.46 vdd, any load from 10 pF to 1 nF, sampled by the ADC with up to 10 pF once per reference period |
+| vmid | output | 0.46 vdd, any capacitance from 10 pF to 1 nF, sampled by the ADC with up to 10 pF once per reference period |
 | vdd, vss | supply | 1.62 V to 1.98 V, −40 °C to 125 °C |
 
-The output is read against `vmid`, which sits at 0.46 of the supply so that the output keeps its saturation margin at full scale on 1.62 V. The channel has no chopping ripple on `out`. The inverter's chopper runs at half the reference frequency and its residue is averaged by the 500 Hz low-pass.
+The output is read against `vmid`, which sits at 0.46 of the supply so that the output keeps its saturation margin at full scale on 1.62 V. The inverter's chopper runs at half the reference frequency and its residue is averaged by the 500 Hz low-pass. The ripple left on `out` is given in the datasheet.
 
 ## Wiring estimate
 
