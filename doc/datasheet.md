@@ -2,7 +2,7 @@
 
 Fourel is an optical lock-in receiver channel for SKY130 with 1.8 V devices. It measures the amplitude of a photodiode current that is modulated at 20 kHz, in phase with a reference clock, and rejects ambient light and interference away from the carrier. The result is a DC voltage on `out`, read against the mid-rail reference `vmid`.
 
-The photocurrent enters a transimpedance amplifier (TIA) with 100 kΩ of res_high_po feedback and 4 pF of MIM capacitance, whose input and output sit at `vmid`. An AC-coupled multiple-feedback band-pass centred near 18 kHz (Q 0.78, centre gain 10.7) removes the DC of ambient light and amplifies the carrier by about 10. The demodulator passes the band-pass output while `clk` is high and its inverse while `clk` is low, through two transmission gates. The inverter is chopper-stabilised at half the reference frequency. A multiple-feedback low-pass with a gain of −2 and a 500 Hz corner averages the rectified carrier. A constant-gm bias block supplies every op-amp and sets `vmid` at 0.46 of the supply through a filtered divider and a buffer. The nominal output is 2·(2/π)·10·100 kΩ, that is 1.273 mV per nA of peak photocurrent, or 127.3 mV for 100 nA and 636.6 mV at the full scale of 500 nA.
+The photocurrent enters a transimpedance amplifier (TIA) with 100 kΩ of res_high_po feedback and 4 pF of MIM capacitance, whose input and output sit at `vmid`. An AC-coupled multiple-feedback band-pass centred near 18 kHz (Q 0.78, centre gain 10.7) removes the DC of ambient light and amplifies the carrier by about 10. The demodulator passes the band-pass output while `clk` is high and its inverse, made by a unity-gain inverter, while `clk` is low, through two transmission gates. The inverter is chopper-stabilised at half the reference frequency. A multiple-feedback low-pass with a gain of −2 and a 500 Hz corner averages the rectified carrier. A constant-gm bias block supplies every op-amp and sets `vmid` at 0.46 of the supply through a filtered divider and a buffer. The nominal output is 2·(2/π)·10·100 kΩ times the peak photocurrent, that is 1.273 mV per nA of peak photocurrent, or 127.3 mV for 100 nA and 636.6 mV at the full scale of 500 nA.
 
 Figures below come from three corners: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, low passives) and ff_hot (ff, 1.98 V, 125 °C, high passives). Only the TIA core is drawn. Channel figures are simulated on the schematics of every other block with estimated wiring, and with the capacitance extraction of the drawn TIA core in place of its schematic. Every noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 
