@@ -66,19 +66,23 @@ The TIA core is drawn from the kit's Magic device generators by layout/tia_core.
 
 The channel model in model/ is Python (numpy and scipy). It follows the signal path stage by stage. The TIA is the feedback equation with RF, CF, a two-pole op-amp and the 21 pF at its input, fitted to the drawn core's ac response. The band-pass, the demodulator's inverter and the low-pass are solved node by node from their cells' resistors and capacitors, valued at the corner, around the simulated open-loop gain of their own op-amp. The demodulator applies the clock in time over whole chopper periods, so odd harmonics, phase errors, the inverter's chopped offset and a signal off 20 kHz come out of one calculation. Each stage passes through its own transfer curve, so the model compresses and clips where the transistors do. Noise is the front end's .noise density at the odd harmonics of 20 kHz folded by the square wave, the inverter's white floor for the half of each period it is selected, and the low-pass's own noise.
 
-Every parameter comes from one block run (model/blocks.sp) that the command bench `model` makes at the corner under test through signoff's header and netlist, beside one transistor transient of the whole channel for comparison. `make model-records` runs the long records at tt, ss_cold and ff_hot: linearity from 1 nA to 500 nA, output against light frequency from 10 Hz to 200 kHz, output against the clock's phase, and the dynamic reserve against interferer frequency. Their results, failures included, are in doc/model-records.md.
+Every parameter comes from the block runs (model/blocks.sp and model/swing.sp) that the command bench `model` makes at the corner under test through signoff's header and netlist, beside one transistor transient of the whole channel for comparison. `make model-records` runs the long records at tt, ss_cold and ff_hot: linearity from 1 nA to 500 nA, output against light frequency from 10 Hz to 200 kHz, output against the clock's phase, and the dynamic reserve against interferer frequency. Their results, failures included, are in doc/model-records.md.
+
+## Key parameters
+
+The channel runs from 1.62 V to 1.98 V over −40 °C to 125 °C and detects light modulated at 20 kHz. Its nominal output is 1.273 mV per nA of peak photocurrent above `vmid`, up to the full scale of 500 nA. doc/datasheet.md gives every key parameter as minimum, typical and maximum over the corners, the electrical characteristics row by row, the typical performance curves and the application notes (clock alignment, ambient light, `vmid` loading, start-up and bring-up).
 
 ## Signal interface
 
 | pin | direction | level and load |
 |---|---|---|
-| iin | input | photodiode cathode, photodiode up to 20 pF to vss with its wire, ambient photocurrent up to 5 µA |
-| clk | input | reference clock, 0 to vdd, high while the modulated light is on, bench source 1 kΩ with 10 ns edges |
+| iin | input | photodiode cathode, anode on vss, held at `vmid` by the TIA. Up to 20 pF of photodiode and 1 pF of wire, ambient photocurrent up to 5 µA |
+| clk | input | reference clock, 0 to vdd at 20 kHz, high while the modulated light is on. The benches drive it through 1 kΩ with 10 ns edges |
 | out | output | vmid + 1.273 mV per nA of peak photocurrent in phase with clk, read against vmid, up to 10 pF of ADC sampling load |
-| vmid | output | 0.46 vdd, any load from 10 pF to 1 nF, sampled by the ADC with up to 10 pF once per reference period |
+| vmid | output | 0.46 vdd, any capacitance from 10 pF to 1 nF, sampled by the ADC with up to 10 pF once per reference period |
 | vdd, vss | supply | 1.62 V to 1.98 V, −40 °C to 125 °C |
 
-The output is read against `vmid`, which sits at 0.46 of the supply so that the output keeps its saturation margin at full scale on 1.62 V. The channel has no chopping ripple on `out`. The inverter's chopper runs at half the reference frequency and its residue is averaged by the 500 Hz low-pass.
+The output is read against `vmid`, which sits at 0.46 of the supply so that the output keeps its saturation margin at full scale on 1.62 V. The inverter's chopper runs at half the reference frequency and its residue is averaged by the 500 Hz low-pass. The ripple left on `out` is given in the datasheet.
 
 ## Wiring estimate
 
