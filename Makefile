@@ -61,7 +61,6 @@ clean:
 .PHONY: curves datasheet
 
 curves: model-records
-	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
 	python3 scripts/plot_curves.py build/model doc
 
 datasheet: model-records

@@ -97,7 +97,7 @@ def plot_selectivity(curves, path):
     draw(axis, curves, "frequency_hz", "output_mv", transform=lambda v: max(abs(v), 1e-3))
     axis.set_xscale("log")
     axis.set_yscale("log")
-    axis.set_ylabel("|DC output| for 100 nA (mV)")
+    axis.set_ylabel("output move for 100 nA (mV)")
     axis.set_xlabel("light modulation frequency (Hz)")
     save(figure, [axis], path)
 
