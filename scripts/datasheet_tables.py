@@ -350,10 +350,12 @@ APPLICATION_FIGURES = [
     ("TIA −3 dB bandwidth", "kHz", "tia_ac", "bw_khz"),
     ("TIA loop gain at 20 kHz", "dB", "tia_loop", "lg20_db"),
     ("TIA bias current", "µA", "startup", "iref_ua"),
-    ("vmid dip from a 10 pF sample, 10 pF on vmid", "mV", "vmid_kick", "kick_10p_mv"),
-    ("vmid dip from a 10 pF sample, 1 nF on vmid", "mV", "vmid_kick", "kick_1n_mv"),
-    ("output error from vmid sampling, 10 pF on vmid", "nA", "vmid_kick", "error_10p_na"),
-    ("output error from vmid sampling, 1 nF on vmid", "nA", "vmid_kick", "error_1n_na"),
+    ("worst sampling instant after the rising edge of clk, 10 pF on vmid", "µs", "vmid_kick", "instant_10p_us"),
+    ("worst sampling instant after the rising edge of clk, 1 nF on vmid", "µs", "vmid_kick", "instant_1n_us"),
+    ("vmid dip from a 10 pF sample at the worst instant, 10 pF on vmid", "mV", "vmid_kick", "kick_10p_mv"),
+    ("vmid dip from a 10 pF sample at the worst instant, 1 nF on vmid", "mV", "vmid_kick", "kick_1n_mv"),
+    ("output error from vmid sampling at the worst instant, 10 pF on vmid", "nA", "vmid_kick", "error_10p_na"),
+    ("output error from vmid sampling at the worst instant, 1 nF on vmid", "nA", "vmid_kick", "error_1n_na"),
 ]
 
 

@@ -28,7 +28,7 @@ def nearest(rows, key, value):
 
 
 def table(title, header, lines):
-    out = [f"### {title}", "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    out = [f"## {title}", "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     out += ["| " + " | ".join(line) + " |" for line in lines]
     return "\n".join(out) + "\n"
 
@@ -74,7 +74,7 @@ def main(root, corners):
         lines.append([f"{frequency:g}", *(f"{value:+.3f}" + (" (missed)" if abs(value) > 1 else "") for value in values)])
     parts.append(table("Dynamic reserve: output error for a 3.16 uA interferer against 100 nA, % (limit 1 %)",
                        ["interferer, Hz", *corners], lines))
-    print("\n".join(parts))
+    print("\n" + "\n".join(parts))
 
 
 if __name__ == "__main__":
