@@ -20,6 +20,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 EXTRACTED = re.compile(r"^\* (\w+), extracted", re.M)
 SAMPLED = re.compile(r"^(\S+) of (\d+) samples$")
+EACH_SAMPLE = re.compile(r"^(\w+) sample \d+$")
 BLOCK = re.compile(r"(<!-- begin ([a-z-]+) -->\n)(.*?)(<!-- end \2 -->)", re.S)
 
 
@@ -240,6 +241,12 @@ def corner_values(run, row):
     netlists = set()
     for where, value, netlist in run.values.get(row["name"], []):
         corner, _, statistic = where.partition(",")
+        sample = EACH_SAMPLE.match(corner)
+        if sample:
+            # a row whose every sample must hold lists each sample under its corner
+            netlists.add(netlist)
+            spread.setdefault((sample.group(1), "each", row["samples"]), []).append(value)
+            continue
         if corner not in CORNERS:
             raise TableError(f"{run.label}: row {row['name']} has a value at an unknown corner {where!r}")
         netlists.add(netlist)
@@ -254,6 +261,8 @@ def corner_values(run, row):
 
 
 def netlist_text(run, row, netlists):
+    if row["bench"] == "model":
+        return "model, block runs with the extracted TIA core"
     if netlists == {"layout"}:
         return "extracted"
     if netlists != {"schematic"}:
@@ -268,7 +277,8 @@ def electrical_row(run, row, pending, config_name):
     bound = row["corners"] or CORNERS
     plain, sampled, netlists = corner_values(run, row)
     pending_keys = {f"{config_name}:spec:{row['name']}", row["name"]}
-    status = run.spec_status(row["name"])
+    # signoff reports a stretch row as a note rather than an item, so its values judge it
+    status = None if row["stretch"] else run.spec_status(row["name"])
     origin = "specification" if row["locked"] else "project"
 
     if not plain and not sampled:
@@ -276,7 +286,15 @@ def electrical_row(run, row, pending, config_name):
             return [row["name"], origin, limit_text(row), unit_text(row), row["bench"], "", "", "", "", "open, not built"]
         raise TableError(f"{run.label}: row {row['name']} has no value and is not pending")
 
-    if row["samples"]:
+    if row["samples"] and row["statistic"] is None:
+        each = [values for (corner, statistic, count), values in sampled.items()
+                if corner in bound and statistic == "each"]
+        if len(each) != 1 or len(each[0]) != row["samples"]:
+            raise TableError(f"{run.label}: row {row['name']} lacks its {row['samples']} samples")
+        judged = each[0]
+        low, high = min(judged), max(judged)
+        typical = sum(judged) / len(judged)
+    elif row["samples"]:
         if row["statistic"] != "3sigma":
             raise TableError(f"row {row['name']}: statistic {row['statistic']!r} is not tabulated")
         ends = [values for (corner, statistic, count), values in sampled.items()

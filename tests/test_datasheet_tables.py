@@ -33,7 +33,7 @@ def electrical(folder, pending=CASE / "pending", signoff=True):
 
 def test_rows_of_both_files_with_their_spread_and_result():
     rows = electrical(CASE / "run")
-    assert list(rows) == ["gain", "current", "agreement", "offset", "margin", "reserve"]
+    assert list(rows) == ["gain", "current", "agreement", "offset", "margin", "reserve", "ripple"]
     assert rows["gain"] == ["gain", "specification", "98 to 102", "dBΩ", "amp", "schematic, extracted TIA core",
                             "98.5", "100", "101.5", "pass"]
     assert rows["current"][6:] == ["", "300", "", "pass"]
@@ -45,6 +45,15 @@ def test_rows_of_both_files_with_their_spread_and_result():
     assert rows["margin"][6:] == ["44", "60", "70", "open"]
     assert rows["reserve"][2] == "±1"
     assert rows["reserve"][6:] == ["−1.5", "0.1", "0.3", "missed (stretch)"]
+    assert rows["ripple"][6:] == ["0.3", "0.35", "0.4", "pass"]
+
+
+def test_sampled_row_missing_a_sample_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text("".join(line + "\n" for line in values.read_text().splitlines() if "tt sample 3" not in line))
+    with pytest.raises(tables.TableError):
+        electrical(folder)
 
 
 def test_spread_is_the_same_whatever_the_order_of_the_values(tmp_path):
@@ -70,7 +79,7 @@ def test_rows_of_a_second_configuration_carry_its_name():
     pending = tables.load_pending(CASE / "pending") | {"core:spec:agreement", "core:spec:margin"}
     lines = tables.electrical_table([(run, config, "demo"), (run, config, "core")], pending)
     assert lines[2].startswith("| gain | ")
-    assert lines[2 + 6].startswith("| core: gain | ")
+    assert lines[2 + 7].startswith("| core: gain | ")
 
 
 def test_run_without_report_judges_values_itself(tmp_path):

@@ -13,3 +13,12 @@ min = -1
 max = 1
 unit = "%"
 stretch = true
+
+[[spec]]
+name = "ripple"
+figure = "amp.ripple_na"
+max = 1
+unit = "nA"
+samples = 3
+corners = ["tt"]
+reason = "mismatch is sampled at the typical corner"
