@@ -3,8 +3,8 @@
 xcore vdd vss vmidr vmid ibt ibr ibb ibd ibl bias_core
 xbuf vmidr inn out ibr vdd vss opamp
 
-* 713 ohm keeps loads up to 1 nF out of the fast loop
-xriso out vmid vss sky130_fd_pr__res_high_po w=2.85 l=5
+* 429 ohm keeps loads up to 1 nF out of the fast loop
+xriso out vmid vss sky130_fd_pr__res_high_po w=2.85 l=2.5
 
 * feedback from vmid below about 80 khz and from the op-amp output above
 xrfb vmidfb inn vss sky130_fd_pr__res_high_po w=0.69 l=424
