@@ -145,7 +145,7 @@ The channel plan was reviewed before design by readers who had only the specific
    * - E3
      - ``vmid_kick`` samples vmid at one instant, 5 us after the rising edge.
      - serious
-     - ``vmid_kick`` screens sixteen sampling instants 3.125 us apart over the whole period at 10 pF and at 1 nF, then settles the worst instant of each load and judges the worse. The worst share ends just before a clock edge. Row vmid_adc_load now reads 0.66, 0.80 and 1.19 nA at tt, ss_cold and ff_hot (``vmid_kick``, schematic), so it is missed at ff_hot. Open (doc/notes/vmid-sampling-instant.md).
+     - ``vmid_kick`` screens sixteen sampling instants 3.125 us apart over the whole period at 10 pF and at 1 nF, then settles the worst instant of each load and judges the worse. The worst share ends just before a clock edge. With the 713 Ohm isolating resistor and 51 pF of gate on vmid, row vmid_adc_load read 0.66, 0.80 and 1.19 nA at tt, ss_cold and ff_hot and was missed at ff_hot. The error follows the charge drawn through the isolating resistor rather than the depth of the dip, so the resistor is now 429 Ohm and the bias core carries 102 pF of gate on vmid. The row reads 0.50, 0.63 and 0.63 nA (``vmid_kick``, schematic, doc/notes/vmid-sampling-instant.md).
      - ``vmid_kick`` (project row vmid_adc_load), all corners; ``tests/test_bench_vmid_kick.py``
    * - E4
      - ``tia_loop`` reads the margin at the first fall with no phase normalisation.

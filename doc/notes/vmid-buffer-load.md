@@ -16,20 +16,22 @@ Scratch runs of the `loops` netlist at ss_cold, with the final feedback network 
 | 1 kOhm | 67.6 deg | 22 pF |
 | 3 kOhm | 94.7 deg | 10 pF |
 
-A larger resistor isolates better, but the ADC charge must then come through it. With 713 ohm and no capacitance of the bias block's own on vmid, a scratch run of `vmid_kick` at ff_hot read 1.32 nA against the 1 nA row (schematic), because a 10 pF sample pulled vmid down by 0.38 V. 51 pF of nfet gate on vmid inside the bias core brings the dip to 0.12 V and the error to 0.47 nA, and 100 pF gave 0.26 nA in the same run. The 51 pF also keeps the smallest load out of the range where the margin dips.
+A larger resistor isolates better, but the ADC charge must then come through it. With 713 ohm and no capacitance of the bias block's own on vmid, a scratch run of `vmid_kick` at ff_hot read 1.32 nA against the 1 nA row (schematic, one sampling instant 5 us after the rising edge), because a 10 pF sample pulled vmid down by 0.38 V. 51 pF of nfet gate on vmid inside the bias core brought the dip to 0.12 V and the error to 0.47 nA, and 100 pF gave 0.26 nA in the same run.
 
-With the 51 pF in place the `loops` bench reads these margins (schematic). The figure `vmid_pm_deg` is the worst of both probes over every load.
+Once `vmid_kick` swept the sampling instant over the whole period, the error at the worst instant followed the resistor and hardly the capacitance (doc/notes/vmid-sampling-instant.md). The resistor is now 429 ohm (l = 2.5 um) and the bias core carries 102 pF of gate on vmid. The output margin is now lowest at the smallest load and rises with every larger one, so the gate also helps there, since vmid never carries less than 112 pF.
+
+With 429 ohm and 102 pF the `loops` bench reads these margins (schematic). The figure `vmid_pm_deg` is the worst of both probes over every load.
 
 | load on vmid | tt, output | tt, pin | ss_cold, output | ss_cold, pin | ff_hot, output | ff_hot, pin |
 |---|---|---|---|---|---|---|
-| 10 pF | 63.5 | 87.9 | 60.4 | 87.6 | 68.8 | 88.2 |
-| 22 pF | 64.4 | 87.7 | 61.4 | 87.3 | 69.5 | 87.9 |
-| 47 pF | 66.7 | 87.1 | 63.9 | 86.7 | 71.6 | 87.5 |
-| 100 pF | 71.7 | 86.0 | 69.3 | 85.3 | 76.3 | 86.4 |
-| 220 pF | 80.6 | 83.4 | 78.8 | 82.3 | 84.9 | 84.2 |
-| 470 pF | 90.7 | 78.2 | 89.4 | 76.4 | 94.3 | 79.7 |
-| 1 nF | 98.2 | 69.0 | 97.4 | 66.3 | 101.4 | 71.3 |
+| 10 pF | 53.1 | 87.7 | 51.0 | 87.3 | 57.4 | 88.0 |
+| 22 pF | 53.7 | 87.5 | 51.7 | 87.1 | 57.9 | 87.8 |
+| 47 pF | 55.0 | 87.2 | 53.1 | 86.7 | 59.1 | 87.5 |
+| 100 pF | 58.0 | 86.4 | 56.3 | 85.8 | 62.0 | 86.9 |
+| 220 pF | 64.4 | 84.7 | 63.1 | 83.8 | 68.2 | 85.4 |
+| 470 pF | 74.9 | 81.3 | 74.1 | 79.8 | 78.5 | 82.4 |
+| 1 nF | 87.5 | 74.7 | 87.4 | 72.3 | 90.7 | 76.6 |
 
 ## Stated load
 
-The buffer is run from 10 pF to 1 nF on vmid besides the channel's own blocks, and `vmid_kick` is run at 10 pF and at 1 nF. The slow path loses margin as the load grows (66.3 degrees at 1 nF at ss_cold), and no larger load was run, so 1 nF is the stated maximum.
+The buffer is run from 10 pF to 1 nF on vmid besides the channel's own blocks, and `vmid_kick` is run at 10 pF and at 1 nF. The slow path loses margin as the load grows (72.3 degrees at 1 nF at ss_cold), and no larger load was run, so 1 nF is the stated maximum.
