@@ -3,7 +3,7 @@
 .subckt bias_open vdd vss vmid vmidfb ibt ibb ibd ibl out outfb vmidr
 xcore vdd vss vmidr vmid ibt ibr ibb ibd ibl bias_core
 xbuf vmidr inn out ibr vdd vss opamp
-xriso outfb vmid vss sky130_fd_pr__res_high_po w=2.85 l=5
+xriso outfb vmid vss sky130_fd_pr__res_high_po w=2.85 l=2.5
 xrfb vmidfb inn vss sky130_fd_pr__res_high_po w=0.69 l=424
 xcfb1 outfb inn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcfb2 outfb inn sky130_fd_pr__cap_mim_m3_1 w=29 l=29

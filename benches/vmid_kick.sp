@@ -37,9 +37,10 @@ let vout = 1e9
 meas tran vout avg vdiff from=2.5m to=3m
 set lit = $&vout
 
-* sampling instants 3.125 us apart over one reference period, from 5 us after the rising edge
+* sampling instants 3.125 us apart over one reference period, from 5 us after the rising edge,
+* and 0.78125 us apart in the shares that end within 5 us before a clock edge, where the error peaks
 * Instants past 50 us stand for those just after the edge, so that the reset never needs a negative delay.
-set instants = ( 5u 8.125u 11.25u 14.375u 17.5u 20.625u 23.75u 26.875u 30u 33.125u 36.25u 39.375u 42.5u 45.625u 48.75u 51.875u )
+set instants = ( 5u 8.125u 11.25u 14.375u 17.5u 20.625u 21.40625u 22.1875u 22.96875u 23.75u 24.53125u 26.875u 30u 33.125u 36.25u 39.375u 42.5u 45.625u 46.40625u 47.1875u 47.96875u 48.75u 49.53125u 51.875u )
 
 * each load: dark with the sampler idle, the instants screened, and the worst one settled
 * The screen reads the low-pass prediction after 0.3 ms. The kick's fast edges make it a few per cent

@@ -100,7 +100,7 @@ The channel plan was reviewed before design by readers who had only the specific
    * - D3
      - vmid buffer margin 54, 42 and 25 degrees at 10, 20 and 100 pF on vmid (ss_cold).
      - serious
-     - 713 Ohm isolating resistor, feedback from vmid through 200 kOhm and from the op-amp output through 10 pF, and 51 pF of gate on vmid. Stated load 10 pF to 1 nF.
+     - Isolating resistor (now 429 Ohm, E3), feedback from vmid through 200 kOhm and from the op-amp output through 10 pF, and gate capacitance on vmid (now 102 pF, E3). Stated load 10 pF to 1 nF.
      - ``loops`` at seven loads from 10 pF to 1 nF with probes at the op-amp output and at the pin (rows vmid_phase_margin and vmid_max_load); ``vmid_kick`` at 10 pF and 1 nF (row vmid_adc_load)
    * - D4
      - At 500 nA on 1.62 V, -40 C with high passives the output reached 1.536 V, the low-pass output device was in triode and the band-pass output device had no saturation margin.
@@ -145,7 +145,7 @@ The channel plan was reviewed before design by readers who had only the specific
    * - E3
      - ``vmid_kick`` samples vmid at one instant, 5 us after the rising edge.
      - serious
-     - ``vmid_kick`` screens sixteen sampling instants 3.125 us apart over the whole period at 10 pF and at 1 nF, then settles the worst instant of each load and judges the worse. The worst share ends just before a clock edge. With the 713 Ohm isolating resistor and 51 pF of gate on vmid, row vmid_adc_load read 0.66, 0.80 and 1.19 nA at tt, ss_cold and ff_hot and was missed at ff_hot. The error follows the charge drawn through the isolating resistor rather than the depth of the dip, so the resistor is now 429 Ohm and the bias core carries 102 pF of gate on vmid. The row reads 0.50, 0.63 and 0.63 nA (``vmid_kick``, schematic, doc/notes/vmid-sampling-instant.md).
+     - ``vmid_kick`` screens sampling instants 3.125 us apart over the whole period, and 0.78 us apart in the shares that end within 5 us before a clock edge (24 in all), at 10 pF and at 1 nF, then settles the worst instant of each load and judges the worse. The worst share ends just before a clock edge. With the 713 Ohm isolating resistor and 51 pF of gate on vmid, row vmid_adc_load read 0.66, 0.80 and 1.19 nA at tt, ss_cold and ff_hot and was missed at ff_hot. The error follows the charge drawn through the isolating resistor rather than the depth of the dip, so the resistor is now 429 Ohm and the bias core carries 102 pF of gate on vmid. The row reads 0.50, 0.63 and 0.63 nA (``vmid_kick``, schematic, doc/notes/vmid-sampling-instant.md).
      - ``vmid_kick`` (project row vmid_adc_load), all corners; ``tests/test_bench_vmid_kick.py``
    * - E4
      - ``tia_loop`` reads the margin at the first fall with no phase normalisation.

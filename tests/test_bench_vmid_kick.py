@@ -9,7 +9,8 @@ DECK = "benches/vmid_kick.sp"
 STANDIN = {"benches/fourel_fixture.inc": "lowpass_standin.inc"}
 FAIL = 1e6
 PERIOD = 50e-6
-INSTANTS = [5e-6 + 3.125e-6 * k for k in range(16)]
+INSTANTS = sorted([5e-6 + 3.125e-6 * k for k in range(16)]
+                  + [5e-6 + 0.78125e-6 * k for k in (21, 22, 23, 25, 53, 54, 55, 57)])
 OMEGA = 2 * math.pi * 20e3
 
 
@@ -41,7 +42,7 @@ def kick_bench(tmp_path, **params):
     return figures
 
 
-@pytest.mark.parametrize("index", [1, 14])
+@pytest.mark.parametrize("index", [1, 20])
 def test_worst_instant_found_early_and_late(index, tmp_path):
     phase = phase_for_peak(INSTANTS[index])
     figures = kick_bench(tmp_path, kick=1e-3, kickphase=phase, kickbias=0.5)
