@@ -105,19 +105,27 @@ def figures(channel, transistor):
     return values
 
 
-def main():
-    corner = Corner.from_environment()
-    channel = Channel.from_parameters(run_blocks(corner))
-    transistor = run_transistors(corner)
-    for name, value in figures(channel, transistor).items():
+def print_figures(values):
+    for name, value in values.items():
         if not math.isfinite(value):
             raise BlockRunError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
 
 
-if __name__ == "__main__":
+def run_command(main, name):
+    """Runs a command bench's main, with a non-zero exit on any failed simulation or read."""
     try:
         main()
     except (BlockRunError, ValueError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def main():
+    corner = Corner.from_environment()
+    channel = Channel.from_parameters(run_blocks(corner))
+    print_figures(figures(channel, run_transistors(corner)))
+
+
+if __name__ == "__main__":
+    run_command(main, "model")

@@ -7,11 +7,10 @@ import csv
 import json
 import math
 import os
-import sys
 
 import numpy as np
 
-from .bench import INTERFERER, SIGNAL
+from .bench import INTERFERER, SIGNAL, print_figures, run_command
 from .blocks import ROOT, BlockRunError, Corner, run_blocks
 from .channel import REFERENCE, Channel
 
@@ -138,15 +137,8 @@ def main():
         "rejection_2k_db": 20 * math.log10(selective[2e3] / selective[REFERENCE]),
         "rejection_200k_db": 20 * math.log10(selective[200e3] / selective[REFERENCE]),
     }
-    for name, value in {**summary, **figures}.items():
-        if not math.isfinite(value):
-            raise BlockRunError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    print_figures({**summary, **figures})
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BlockRunError, ValueError) as error:
-        print(f"model records: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "model records")
