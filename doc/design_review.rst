@@ -51,7 +51,7 @@ The channel plan was reviewed before design by readers who had only the specific
      - Ambient photocurrent saturates the TIA near 5 uA at 1.62 V, and a model-only reserve figure would pass while the transistors clip.
      - serious
      - 5 uA stated as the ambient limit, with its own bench.
-     - ``ambient`` at the three corners and the crossings (``make ambient``); the model's reserve takes each stage's transfer curve from a ramp of that stage at the corner, so it clips where the transistors do (``model``, 1.23 % at ff_hot against -1.05 % from ``reserve``)
+     - ``ambient`` at the three corners and the crossings (``make ambient``); the model's reserve takes each stage's transfer curve from a ramp of that stage at the corner, so it clips where the transistors do (``model``, 1.17 % at ff_hot against -1.03 % from ``reserve``, ``make check``)
    * - R9
      - A narrow RF spreads by -1.93 dB and +1.94 dB over the corners, leaving 0.06 dB of the 2 dB row.
      - minor
@@ -85,7 +85,7 @@ The channel plan was reviewed before design by readers who had only the specific
    * - S3
      - At ff_hot the band-pass centre falls near 13 kHz and passes a 3.16 uA, 2 kHz interferer with a gain near 2.5, so its output clips and the 30 dB reserve is lost.
      - minor (stretch row)
-     - Open. Confirmed on transistors (-2.12 % at ff_hot) and on the model (1.23 % at ff_hot). Moving the centre up costs the binding DC output row at ss_cold (doc/notes/reserve-clipping.md).
+     - Open. Confirmed on transistors (-2.12 % at ff_hot) and on the model (1.17 % at ff_hot, ``make check``). Moving the centre up costs the binding DC output row at ss_cold (doc/notes/reserve-clipping.md).
      - ``reserve`` (project stretch row reserve_transistors), ``model`` (stretch row dynamic_reserve); listed in ``signoff/pending``
    * - D1
      - Output offset -26.6 to +23.6 nA at 3 sigma against 5 nA, from 3 Vos of the low-pass op-amp and 2 Vos of the inverter (sigma 3.0 mV and 2.6 mV, led by 4/1 lvt loads). Their flicker gave about 14 pA/rtHz at 1 Hz referred to the input.
@@ -145,7 +145,7 @@ The channel plan was reviewed before design by readers who had only the specific
    * - E3
      - ``vmid_kick`` samples vmid at one instant, 5 us after the rising edge.
      - serious
-     - ``vmid_kick`` screens sampling instants 3.125 us apart over the whole period, and 0.78 us apart in the shares that end within 5 us before a clock edge (24 in all), at 10 pF and at 1 nF, then settles the worst instant of each load and judges the worse. The worst share ends just before a clock edge. With the 713 Ohm isolating resistor and 51 pF of gate on vmid, row vmid_adc_load read 0.66, 0.80 and 1.19 nA at tt, ss_cold and ff_hot and was missed at ff_hot. The error follows the charge drawn through the isolating resistor rather than the depth of the dip, so the resistor is now 429 Ohm and the bias core carries 102 pF of gate on vmid. The row reads 0.50, 0.63 and 0.63 nA (``vmid_kick``, schematic, doc/notes/vmid-sampling-instant.md).
+     - ``vmid_kick`` screens sampling instants 3.125 us apart over the whole period, and 0.78 us apart in the shares that end within 5 us before a clock edge (24 in all), at 10 pF and at 1 nF, then settles the worst instant of each load and judges the worse. The worst share ends just before a clock edge. With the 713 Ohm isolating resistor and 51 pF of gate on vmid, row vmid_adc_load read 0.66, 0.80 and 1.19 nA at tt, ss_cold and ff_hot and was missed at ff_hot. The error follows the charge drawn through the isolating resistor rather than the depth of the dip, so the resistor is now 429 Ohm and the bias core carries 102 pF of gate on vmid. With the low-noise low-pass and the finer screen the row reads 0.50, 0.58 and 0.85 nA (``make check``, ``vmid_kick``, doc/notes/vmid-sampling-instant.md).
      - ``vmid_kick`` (project row vmid_adc_load), all corners; ``tests/test_bench_vmid_kick.py``
    * - E4
      - ``tia_loop`` reads the margin at the first fall with no phase normalisation.

@@ -11,7 +11,7 @@ Fourel is an optical lock-in receiver channel for SKY130 with 1.8 V devices. It 
 
 ## Results
 
-Every channel figure below comes from one run of `make check` (`signoff run signoff/fourel.toml` and `signoff run signoff/tia_core.toml`) on a clean clone of this revision, and each row names the bench that made it. Rows marked extracted were simulated on the drawn TIA core's capacitance extraction with every other block as its schematic, the rest on the schematics with the wiring estimate below. An empty cell is a corner that the row does not bind. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, low passives) and ff_hot (ff, 1.98 V, 125 °C, high passives). The same rows at six crossings of these ranges, and the ambient-light runs, are in doc/crossings.md.
+Every channel figure below comes from one run of `make check` (`signoff run signoff/fourel.toml` and `signoff run signoff/tia_core.toml`) on a clean clone, with the circuits, benches and model of this revision, and each row names the bench that made it. Rows marked extracted were simulated on the drawn TIA core's capacitance extraction with every other block as its schematic, the rest on the schematics with the wiring estimate below. An empty cell is a corner that the row does not bind. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, low passives) and ff_hot (ff, 1.98 V, 125 °C, high passives). The same rows at six crossings of these ranges, and the ambient-light runs, are in doc/crossings.md.
 
 | row | limit | bench | netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -19,26 +19,30 @@ Every channel figure below comes from one run of `make check` (`signoff run sign
 | transimpedance, core alone | 98 to 102 dBΩ | tia_core_ac | extracted | 99.98 | 98.31 | 101.64 |
 | input_noise | ≤ 1.5 pA/√Hz | tia_noise | extracted | 0.71 | 0.70 | 0.74 |
 | tia_phase_margin | ≥ 55° | tia_loop | extracted | 67.3 | 63.0 | 70.7 |
-| dc_output | ±3.5 dB | channel | schematic | +0.36 | −2.12 | −1.03 |
-| dc_output_typical | ±1 dB at tt | channel | schematic | +0.36 |  |  |
-| supply_ripple (100 kHz) | ≤ 1 nA | ripple | schematic | 0.36 | 0.47 | 0.46 |
-| supply_current | ≤ 500 µA at tt | channel | schematic | 305 |  |  |
-| full_scale | ±2 % | fullscale | schematic | −0.15 | −0.03 | −0.34 |
-| bpf_phase_margin | ≥ 45° | loops | schematic | 66.8 | 75.0 | 60.3 |
-| demod_phase_margin | ≥ 45° | loops | schematic | 94.9 | 87.5 | 98.8 |
-| lpf_phase_margin | ≥ 45° | loops | schematic | 68.7 | 68.6 | 69.8 |
-| vmid_phase_margin, worst of 10 pF to 1 nF | ≥ 45° | loops | schematic | 63.7 | 60.6 | 69.0 |
-| startup | ≤ 20 µs | startup | schematic | 2.98 | 2.17 | 0.38 |
-| carrier_ripple (20 kHz, own row) | ≤ 1 nA | ripple_carrier | schematic | 0.49 | 0.48 | 0.67 |
+| dc_output | ±3.5 dB | channel | extracted | +0.35 | −2.12 | −1.03 |
+| dc_output_typical | ±1 dB at tt | channel | extracted | +0.35 |  |  |
+| supply_ripple (100 kHz) | ≤ 1 nA | ripple | extracted | 0.37 | 0.49 | 0.47 |
+| supply_ripple_mismatch (own row) | ≤ 1 nA, 5 samples at tt | ripple | extracted | 0.33 to 0.38 |  |  |
+| supply_current | ≤ 500 µA at tt | channel | extracted | 305 |  |  |
+| full_scale | ±2 % | fullscale | extracted | −0.02 | +0.01 | −0.01 |
+| bpf_phase_margin | ≥ 45° | loops | extracted | 66.8 | 75.0 | 60.3 |
+| demod_phase_margin | ≥ 45° | loops | extracted | 94.9 | 87.5 | 98.9 |
+| lpf_phase_margin | ≥ 45° | loops | extracted | 62.0 | 58.6 | 65.7 |
+| vmid_phase_margin, worst of 10 pF to 1 nF | ≥ 45° | loops | extracted | 55.4 | 53.5 | 59.5 |
+| startup | ≤ 20 µs | startup | schematic | 0.76 | 0.52 | 2.35 |
+| tia_opamp_noise (own row) | ≤ 80 nV/√Hz | tia_dev | extracted | 18.8 | 16.0 | 23.4 |
+| carrier_ripple (20 kHz, own row) | ≤ 1 nA | ripple_carrier | extracted | 0.49 | 0.48 | 0.67 |
 | vmid_settling (own row) | ≤ 10 ms | vmid_settle | schematic | 2.01 | 1.49 | 2.64 |
-| vmid_max_load, 1 nF (own row) | ≥ 45° | loops | schematic | 69.0 | 66.3 | 71.3 |
-| vmid_adc_load (own row) | ≤ 1 nA | vmid_kick | schematic | 0.19 | 0.05 | 0.48 |
-| output_offset (stretch) | ±5 nA at 3σ | offset, 30 samples at tt | schematic | −2.44 to +3.04 |  |  |
-| reserve_transistors (own stretch row) | ±1 % | reserve | schematic | +0.06 | +0.34 | −1.05 (missed) |
-| model_agreement | ≤ 5 % at tt | model | model | not built |  |  |
-| dynamic_reserve (stretch) | ≤ 1 % | model | model | not built |  |  |
+| vmid_max_load, 1 nF (own row) | ≥ 45° | loops | extracted | 74.5 | 72.0 | 76.4 |
+| vmid_adc_load (own row) | ≤ 1 nA | vmid_kick | extracted | 0.50 | 0.58 | 0.85 |
+| output_offset (stretch) | ±5 nA at 3σ | offset, 30 samples at tt | extracted | −1.64 to +1.73 |  |  |
+| reserve_transistors (own stretch row) | ±1 % | reserve | extracted | +0.08 | +0.42 | −1.03 (missed) |
+| model_agreement | ≤ 5 % at tt | model | model | 0.25 |  |  |
+| model_dc_output (own row) | ±1 dB at tt | model | model | +0.37 |  |  |
+| model_noise, 0.1 to 10 Hz at the input (own row) | ≤ 5 pA rms | model | model | 3.71 | 3.98 | 4.84 |
+| dynamic_reserve (stretch) | ≤ 1 % | model | model | 0.02 | 0.00 | 1.17 (missed) |
 
-The drawn TIA core passes DRC and LVS with zero errors (tia_core.area_um2 = 18374), and its planted layout fault fails LVS. The four circuit faults (start-up device open, band-pass R1 at half value, demodulator inputs swapped, low-pass Miller capacitor at a quarter of its value) each fail their row. The channel's verdict is SIGNOFF OPEN, with model_agreement the only failing item, and the core's is SIGNOFF PASS. signoff's table names every row of the channel's configuration "schematic", although each run's netlist holds the extracted core wherever tia_core is instantiated. The rows marked extracted above were read from those netlists.
+The drawn TIA core passes DRC and LVS with zero errors (tia_core.area_um2 = 18374), and its planted layout fault fails LVS. The circuit faults (start-up device open, band-pass R1 at half value on the transistors and on the model, demodulator inputs swapped, low-pass Miller capacitor at a quarter of its value) each fail their row. The channel's verdict and the core's are both SIGNOFF PASS, with the two stretch rows dynamic_reserve and reserve_transistors missed at ff_hot, where the band-pass clips on the interferer (doc/notes/reserve-clipping.md). signoff's table names every row of the channel's configuration "schematic", although each run's netlist holds the extracted core wherever tia_core is instantiated. The rows marked extracted above were read from those netlists, and the rows marked model come from the channel model, whose block runs use the same netlists.
 
 Rows not built, and rows missed at some corner, stand in `signoff/pending` with their best figure.
 
@@ -70,7 +74,18 @@ Every parameter comes from the block runs (model/blocks.sp and model/swing.sp) t
 
 ## Key parameters
 
-The channel runs from 1.62 V to 1.98 V over −40 °C to 125 °C and detects light modulated at 20 kHz. Its nominal output is 1.273 mV per nA of peak photocurrent above `vmid`, up to the full scale of 500 nA. doc/datasheet.md gives every key parameter as minimum, typical and maximum over the corners, the electrical characteristics row by row, the typical performance curves and the application notes (clock alignment, ambient light, `vmid` loading, start-up and bring-up).
+| parameter | min | typ (tt) | max | run |
+|---|---|---|---|---|
+| supply | 1.62 V | 1.8 V | 1.98 V | specification's corners |
+| temperature | −40 °C | 27 °C | 125 °C | specification's corners |
+| carrier (clk) |  | 20 kHz |  | every channel bench |
+| full scale, peak photocurrent |  | 500 nA |  | fullscale |
+| channel gain | 0.997 mV/nA | 1.326 mV/nA | 1.326 mV/nA | channel, extracted TIA core |
+| input noise, 0.1 to 10 Hz | 3.71 pA rms | 3.71 pA rms | 4.84 pA rms | model (.noise estimate) |
+| supply current | 281 µA | 305 µA | 344 µA | channel, extracted TIA core |
+| area of the drawn TIA core |  | 18374 µm² |  | tia_core sign-off |
+
+The figures come from the same `make check` run as the results above, and from the model's records (`make model-records`) for the noise. doc/datasheet.md gives every key parameter with its run, the electrical characteristics row by row, the typical performance curves and the application notes (clock alignment, ambient light, `vmid` loading, start-up and bring-up).
 
 ## Signal interface
 

@@ -8,7 +8,7 @@ The two rows judge each record's worst figure against the limit of the row it st
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| records_linearity | at most 2 % | 0.002187 | 8.882e-14 | 0.01048 |
+| records_linearity | at most 2 % | 0.002187 | 6.661e-14 | 0.01039 |
 | records_reserve | at most 1 % | 123.2 (missed) | 125.4 (missed) | 140 (missed) |
 
 Missed or not run: records_reserve at tt (123.2); records_reserve at ss_cold (125.4); records_reserve at ff_hot (140).
@@ -18,7 +18,7 @@ Missed or not run: records_reserve at tt (123.2); records_reserve at ss_cold (12
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | TIA feedback resistance, kOhm | 99.81 | 82.34 | 121 |
-| TIA bandwidth, kHz | 514.3 | 710.1 | 366.6 |
+| TIA bandwidth, kHz | 514.2 | 710 | 366.6 |
 | band-pass centre, kHz | 18.49 | 25.12 | 13.71 |
 | band-pass q | 0.7957 | 0.7945 | 0.797 |
 | band-pass centre gain | 10.73 | 10.68 | 10.75 |
@@ -31,11 +31,11 @@ Missed or not run: records_reserve at tt (123.2); records_reserve at ss_cold (12
 
 | input, nA peak | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1 | +0.000 | +0.000 | -0.000 |
-| 10 | +0.000 | +0.000 | +0.000 |
-| 100 | -0.000 | +0.000 | -0.000 |
-| 200 | -0.000 | -0.000 | -0.000 |
-| 300 | +0.000 | -0.000 | -0.000 |
+| 1 | +0.000 | +0.000 | +0.000 |
+| 10 | +0.000 | +0.000 | -0.000 |
+| 100 | +0.000 | +0.000 | -0.000 |
+| 200 | +0.000 | +0.000 | +0.000 |
+| 300 | +0.000 | +0.000 | -0.000 |
 | 400 | +0.000 | +0.000 | -0.002 |
 | 500 | -0.002 | +0.000 | -0.010 |
 
@@ -56,9 +56,9 @@ Missed or not run: records_reserve at tt (123.2); records_reserve at ss_cold (12
 | 20500 | 95.52 | 93.84 | 66.43 |
 | 21000 | 32.54 | 45.53 | 18.35 |
 | 40000 | 0.07166 | 0.1469 | 0.03445 |
-| 60000 | 3.772 | 8.328 | 0.5672 |
-| 100000 | 0.5221 | 0.6298 | 1.387 |
-| 200000 | 0.001469 | 0.002965 | 0.000663 |
+| 60000 | 3.772 | 8.328 | 0.5674 |
+| 100000 | 0.522 | 0.6298 | 1.387 |
+| 200000 | 0.001469 | 0.002966 | 0.0006629 |
 
 ## Output for 100 nA against the clock's delay behind the light, mV
 
@@ -87,8 +87,8 @@ Missed or not run: records_reserve at tt (123.2); records_reserve at ss_cold (12
 | 7000 | -96.334 (missed) | -63.630 (missed) | -126.668 (missed) |
 | 10000 | -116.414 (missed) | -109.587 (missed) | -134.291 (missed) |
 | 14000 | -123.226 (missed) | -118.492 (missed) | -140.002 (missed) |
-| 30000 | -114.244 (missed) | -125.359 (missed) | -112.807 (missed) |
-| 50000 | -92.764 (missed) | -111.706 (missed) | -84.456 (missed) |
-| 100000 | -16.857 (missed) | -27.498 (missed) | -39.008 (missed) |
+| 30000 | -114.244 (missed) | -125.358 (missed) | -112.807 (missed) |
+| 50000 | -92.764 (missed) | -111.705 (missed) | -84.453 (missed) |
+| 100000 | -16.855 (missed) | -27.495 (missed) | -39.004 (missed) |
 | 200000 | -0.008 | -0.008 | -0.094 |
 

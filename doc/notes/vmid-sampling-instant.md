@@ -40,4 +40,4 @@ Every figure is `vmid_kick` at that corner (schematic), at the worst instant of 
 
 The isolating resistor is 429 ohm and the bias core carries 102 pF of gate on vmid. vmid_adc_load reads 0.50, 0.63 and 0.63 nA at tt, ss_cold and ff_hot (`vmid_kick`, schematic). The smaller resistor costs the buffer loop 10 to 12 degrees at the small-load end, where vmid_phase_margin now reads 53.1, 51.0 and 57.4 degrees at tt, ss_cold and ff_hot (`loops`, schematic, doc/notes/vmid-buffer-load.md).
 
-A finer screen of the final netlist, 0.78 us apart over the 5 us before each clock edge, found peaks between the sweep's instants. The worst was 0.79 nA at ff_hot with 1 nF (47.97 us, where the sweep reads 0.60 nA at 48.75 us) and 0.50 nA at ss_cold with 10 pF (49.53 us, against 0.35 nA at 48.75 us). At tt the worst stays on an instant of the sweep (0.51 nA with 1 nF at 23.75 us and at 48.75 us). These are low-pass predictions after 0.3 ms, which at the sweep's own instants read from 0 to 22 per cent above the settled output, so the circuit holds the row between those instants as well. The bench now screens those finer instants too, 24 in all.
+A finer screen of the final netlist, 0.78 us apart over the 5 us before each clock edge, found peaks between the sweep's instants. The worst was 0.79 nA at ff_hot with 1 nF (47.97 us, where the sweep reads 0.60 nA at 48.75 us) and 0.50 nA at ss_cold with 10 pF (49.53 us, against 0.35 nA at 48.75 us). At tt the worst stays on an instant of the sweep (0.51 nA with 1 nF at 23.75 us and at 48.75 us). These are low-pass predictions after 0.3 ms, which at the sweep's own instants read from 0 to 22 per cent above the settled output, so the circuit holds the row between those instants as well. The bench now screens those finer instants too, 24 in all. With them, and with the low-noise low-pass, whose 439 pF shunt capacitor returns to vmid, the sign-off run reads 0.50, 0.58 and 0.85 nA at tt, ss_cold and ff_hot (`make check`, `vmid_kick`).
