@@ -15,7 +15,7 @@ xca4 na inn sky130_fd_pr__cap_mim_m3_1 w=115 l=115
 * 6.7 pF feedback capacitor
 xcb fb na sky130_fd_pr__cap_mim_m3_1 w=58 l=58
 
-* 1.09 Mohm feedback resistor in four pieces
+* 1.09 MOhm feedback resistor in four pieces
 xr2a fb n2a vss sky130_fd_pr__res_high_po w=2.85 l=2395
 xr2b n2a n2b vss sky130_fd_pr__res_high_po w=2.85 l=2395
 xr2c n2b n2c vss sky130_fd_pr__res_high_po w=2.85 l=2395
