@@ -60,8 +60,9 @@ set lit_dark = $&vout
 
 * the dark run is the reference, so its gain must be near nominal
 let shift_pct = 1e6
-let gain_db = 20*log10(abs($lit_dark)/0.1273 + 1e-12)
-if abs(gain_db) lt 6 and abs($lit_ambient) lt 1e8 and $opv
+let gain = $lit_dark/100
+.include benches/gain_check.inc
+if gain_ok and abs($lit_ambient) lt 1e8 and $opv
   let shift_pct = 100*($lit_ambient - $lit_dark)/$lit_dark
 end
 if $opv = 0

@@ -140,8 +140,8 @@ The channel plan was reviewed before design by readers who had only the specific
    * - E2
      - ``ripple``, ``vmid_kick`` and ``offset`` divide by any positive gain.
      - serious
-     - ``ripple``, ``ripple_carrier``, ``vmid_kick``, ``offset``, ``fullscale`` and ``reserve`` share one guard (``benches/gain_check.inc``), so each prints a failing figure unless its measured gain lies within 6 dB of 1.273 mV/nA. ``ripple``, ``ripple_carrier`` and ``offset`` read their dark and ripple cases from the low-pass input and summing node after 0.3 ms, which predict the settled output to within 1 uV (``benches/lowpass_average.inc``, checked against 5 ms runs of ``ripple`` at tt, schematic), and fail when the settled output of their 100 nA run lies more than 2 % from its prediction. ``ripple_carrier`` is the ripple deck at 20 kHz through one shared include.
-     - stand-in tests of each bench at 1.08e-4 mV/nA, zero, inverted and just outside and inside 6 dB; ``tests/test_reserve_measure.py`` for ``reserve``
+     - ``ripple``, ``ripple_carrier``, ``vmid_kick``, ``offset``, ``fullscale``, ``reserve`` and ``ambient`` share one guard (``benches/gain_check.inc``), so each prints a failing figure unless its measured gain lies within 6 dB of 1.273 mV/nA. ``ripple``, ``ripple_carrier`` and ``offset`` read their dark and ripple cases from the low-pass input and summing node after 0.3 ms, which predict the settled output to within 1 uV (``benches/lowpass_average.inc``, checked against 5 ms runs of ``ripple`` at tt, schematic), and fail when the settled output of their 100 nA run lies more than 2 % from its prediction. ``ripple_carrier`` is the ripple deck at 20 kHz through one shared include.
+     - stand-in tests of each bench at 1.08e-4 mV/nA, zero, inverted and just outside and inside 6 dB; ``tests/test_reserve_measure.py`` and ``tests/test_ambient_measure.py`` for ``reserve`` and ``ambient``, whose guard read the magnitude of the dark output and so passed an inverted channel
    * - E3
      - ``vmid_kick`` samples vmid at one instant, 5 us after the rising edge.
      - serious
