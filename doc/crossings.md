@@ -1,6 +1,6 @@
 # Crossings and ambient light
 
-CI signs the channel off at tt, ss_cold and ff_hot. The runs below take every row's bench to the crossings of process, supply, temperature and passives that those three corners leave out. They take too long for CI and are recorded here, failures included. The tables were written by scripts/record_sweep.py from the runs of `make crossings` and `make ambient` on this revision (`signoff sim`, the channel's schematic with the extracted TIA core), and are copied here unchanged.
+CI signs the channel off at tt, ss_cold and ff_hot. The runs below take every row's bench to the crossings of process, supply, temperature and passives that those three corners leave out. They take too long for CI and are recorded here, failures included. The tables were written by scripts/record_sweep.py from the runs of `make crossings` and `make ambient` (`signoff sim`, the channel's schematic with the extracted TIA core), and are copied here unchanged. Those runs predate the low-noise low-pass and the vmid buffer's 429 ohm resistor and 102 pF of gate. Only the loops and the model have been run again since, in the section that follows the first table.
 
 | crossing | process | supply | temperature | passives |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ Every value lies within its row's limits.
 
 ## Loops and model with the low-noise low-pass
 
-The low-pass was redesigned for noise after the table above was made (doc/notes/lpf-noise.md), and `vmid_kick`, `fullscale`, `ripple` and `ripple_carrier` have since changed how they measure (E1 to E3 of doc/design_review.rst). The rows lpf_phase_margin, vmid_adc_load, full_scale, supply_ripple and carrier_ripple above are therefore from the earlier circuit and benches. The loops and the model were run again at the crossings on the present circuit (`signoff sim sweeps/crossings.toml loops model --samples 0`, extracted TIA core, schematic elsewhere), and the table below, written by scripts/record_sweep.py, replaces the loop rows above. The other benches have not been run again at the crossings.
+The low-pass was redesigned for noise after the table above was made (doc/notes/lpf-noise.md), and `vmid_kick`, `fullscale`, `ripple` and `ripple_carrier` have since changed how they measure (E1 to E3 of doc/design_review.rst). The rows lpf_phase_margin, vmid_adc_load, full_scale, supply_ripple and carrier_ripple above are therefore from the earlier circuit and benches. The loops and the model were run again at the crossings on the present circuit (`signoff sim sweeps/crossings.toml loops model --samples 0`, extracted TIA core, schematic elsewhere), and the table below, written by scripts/record_sweep.py, replaces the loop rows above. The other benches, and the ambient runs below, have not been run again at the crossings. The loops run was also made before the vmid buffer change.
 
 | row | limit | ss_cold_hipass | ff_hot_lowv_lopass | tt_cold_lowv_maxgain | tt_hot_highv_lopass | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|
