@@ -13,6 +13,7 @@ let op_ok = abs(v(vmid) - 0.46*v(vdd)) lt 0.05 and abs(v(out) - v(vmid)) lt 0.1
 set opv = $&op_ok
 
 * dark, 100 nA and 500 nA peak, each settled for 3 ms and averaged over twenty reference periods
+set full_sampled = 0
 foreach current 0 100n 500n
   alterparam ipk = $current
   reset
@@ -28,6 +29,11 @@ foreach current 0 100n 500n
   end
   if $current = 500n
     set v500 = $&vout
+    set sample_from = 3m
+    set sample_to = 4m
+    .include benches/sampled_read.inc
+    set full_plot = $sample_plot
+    set full_sampled = $sample_okv
   end
 end
 
@@ -37,6 +43,12 @@ let linearity_pct = 1e3
 let measured = abs($v0) lt 1e8 and abs($v100) lt 1e8 and abs($v500) lt 1e8
 if measured and gain_ok and $opv
   let linearity_pct = (($v500 - $v0)/(5*($v100 - $v0)) - 1)*100
+end
+
+* ripple left on the output at 500 nA as an adc reads it once a period, worst of the 16 instants
+let sampled_fullscale_na = 1e3
+if measured and gain_ok and $opv and $full_sampled
+  let sampled_fullscale_na = vecmax(abs({$full_plot}.sample_shape))/gain
 end
 if $opv = 0
   echo "operating point not converged to the expected state"
@@ -50,5 +62,6 @@ echo "dark_mv = $&dark_mv"
 echo "out100_mv = $&out100_mv"
 echo "out500_mv = $&out500_mv"
 echo "gain_mv_per_na = $&gain_mv_per_na"
+echo "sampled_fullscale_na = $&sampled_fullscale_na"
 .endc
 .end

@@ -1,4 +1,5 @@
 """The full-scale bench's dark subtraction, linearity read and gain check."""
+import numpy as np
 import pytest
 
 from benchdeck import run_bench
@@ -51,3 +52,47 @@ def test_missing_output_fails(tmp_path):
         DECK, STANDIN, tmp_path, edit=lambda text: text.replace("bout out ", "bout outx ")
     )
     assert figures.get("linearity_pct", FAIL) == FAIL
+
+
+def instants(first, second):
+    """Out against its mean at the 16 sampling instants, for the stand-in's two carrier harmonics."""
+    phase = 2 * np.pi * np.arange(16) / 16
+    return first * np.sin(phase) + second * np.cos(2 * phase)
+
+
+def test_sampled_read_of_the_carrier_residue(tmp_path):
+    figures = fullscale(tmp_path)
+    assert figures["sampled_fullscale_na"] == pytest.approx(5 / 1.273, rel=2e-3)
+
+
+@pytest.mark.parametrize("second", [2e-3, -2e-3])
+def test_sampled_read_takes_the_worst_instant_of_either_sign(second, tmp_path):
+    figures = fullscale(tmp_path, residue=3e-3, residue2=second)
+    worst = np.max(np.abs(instants(3e-3, second)))
+    assert worst == pytest.approx(5e-3)
+    assert figures["sampled_fullscale_na"] == pytest.approx(worst * 1e3 / 1.273, rel=2e-3)
+
+
+def test_sampled_read_unequal_peaks(tmp_path):
+    figures = fullscale(tmp_path, residue=1e-3, residue2=2.5e-3)
+    # 3.5 mV below the mean at the 13th instant, 2.5 mV above it at the first
+    worst = np.max(np.abs(instants(1e-3, 2.5e-3)))
+    assert worst == pytest.approx(3.5e-3)
+    assert figures["sampled_fullscale_na"] == pytest.approx(worst * 1e3 / 1.273, rel=2e-3)
+
+
+def test_sampled_read_divides_by_measured_gain(tmp_path):
+    figures = fullscale(tmp_path, gain=1.8e6)
+    assert figures["sampled_fullscale_na"] == pytest.approx(5 / 1.8, rel=2e-3)
+
+
+@pytest.mark.parametrize("gain", [108, 2.56e6])
+def test_sampled_read_fails_with_gain_far_from_nominal(gain, tmp_path):
+    assert fullscale(tmp_path, gain=gain)["sampled_fullscale_na"] == FAIL
+
+
+def test_sampled_read_fails_without_output(tmp_path):
+    figures, result = run_bench(
+        DECK, STANDIN, tmp_path, edit=lambda text: text.replace("bout out ", "bout outx ")
+    )
+    assert figures.get("sampled_fullscale_na", FAIL) == FAIL

@@ -97,3 +97,44 @@ def test_missing_vector_fails(node, tmp_path):
         edit=lambda text: text.replace(node + " ", node + "x "),
     )
     assert figures.get("error_na", FAIL) == FAIL
+
+
+# out follows the supply by feed, so every instant reads feed times the 20 mV peak in one phase or the other
+def test_sampled_read_of_supply_feedthrough(tmp_path):
+    figures = ripple("benches/ripple.sp", tmp_path, feed=0.05)
+    assert figures["sampled_na"] == pytest.approx(0.05 * 20 / 1.273, rel=3e-3)
+    assert figures["error_na"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("feedmod, instant", [(0.5, 4), (-0.5, 12)])
+def test_sampled_read_takes_the_worst_instant(feedmod, instant, tmp_path):
+    figures = ripple("benches/ripple.sp", tmp_path, feed=0.05, feedmod=feedmod)
+    assert figures["sampled_na"] == pytest.approx(1.5 * 0.05 * 20 / 1.273, rel=3e-3)
+    assert figures["sampled_instant"] == instant
+
+
+def test_sampled_read_divides_by_measured_gain(tmp_path):
+    figures = ripple("benches/ripple.sp", tmp_path, feed=0.05, gain=1.8e6)
+    assert figures["sampled_na"] == pytest.approx(0.05 * 20 / 1.8, rel=3e-3)
+
+
+def test_sampled_read_subtracts_the_quiet_residue(tmp_path):
+    figures = ripple("benches/ripple.sp", tmp_path, feed=0.05, residue=20e-3, residue2=-10e-3)
+    assert figures["sampled_na"] == pytest.approx(0.05 * 20 / 1.273, rel=3e-3)
+
+
+@pytest.mark.parametrize("gain", [108, 2.56e6])
+def test_sampled_read_fails_with_gain_far_from_nominal(gain, tmp_path):
+    figures = ripple("benches/ripple.sp", tmp_path, feed=0.05, gain=gain)
+    assert figures["sampled_na"] == FAIL
+
+
+def test_sampled_read_fails_without_output(tmp_path):
+    figures, result = run_bench(
+        "benches/ripple.sp",
+        STANDIN,
+        tmp_path,
+        params={"feed": 0.05},
+        edit=lambda text: text.replace("bout out ", "bout outx "),
+    )
+    assert figures.get("sampled_na", FAIL) == FAIL
