@@ -7,7 +7,7 @@ CROSSING_BENCHES := tia_ac tia_noise tia_loop tia_dev loops channel fullscale ri
 MODEL_SWEEPS := sweeps/model.toml
 MODEL_CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: setup sim test layout layout-png check crossings ambient model-records clean
+.PHONY: setup sim test layout layout-png check crossings ambient model-records area clean
 
 setup:
 	sh scripts/setup.sh
@@ -53,6 +53,11 @@ model-records: setup layout
 	python3 scripts/record_sweep.py build/model-records/spec/values.csv $(MODEL_CORNERS) $(MODEL_SWEEPS) > build/model/record.md; \
 	python3 scripts/model_record.py build/model $(MODEL_CORNERS) >> build/model/record.md
 	cat build/model/record.md
+
+# estimated block areas, with the drawn core's area from its own sign-off
+area: setup layout
+	signoff run $(CORE_CONFIG) >/dev/null
+	python3 scripts/area.py
 
 clean:
 	rm -rf build
