@@ -1,13 +1,14 @@
 CONFIG := signoff/fourel.toml
 CORE_CONFIG := signoff/tia_core.toml
 SWEEPS := sweeps/crossings.toml
-CROSSINGS := ss_cold_hipass,ff_hot_lowv_lopass,tt_cold_lowv_maxgain,tt_hot_highv_lopass,tt_cold,tt_hot
+CROSSINGS := ss_cold_hipass,ss_hot_lowv_hipass,ff_hot_lowv_lopass,tt_cold_lowv_maxgain,tt_hot_highv_lopass,tt_cold,tt_hot
 CROSSING_BENCHES := tia_ac tia_noise tia_loop tia_dev loops channel fullscale ripple ripple_carrier startup vmid_settle vmid_kick model
 
+GROUND_SWEEPS := sweeps/ground.toml
 MODEL_SWEEPS := sweeps/model.toml
 MODEL_CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: setup sim test layout layout-png check crossings ambient model-records area clean
+.PHONY: setup sim test layout layout-png check crossings ambient ground model-records area clean
 
 setup:
 	sh scripts/setup.sh
@@ -46,6 +47,11 @@ ambient: setup layout
 	signoff sim $(SWEEPS) ambient --corner tt,ss_cold,ff_hot,$(CROSSINGS) --samples 0 --out build/ambient; \
 	python3 scripts/record_sweep.py build/ambient/spec/values.csv tt,ss_cold,ff_hot,$(CROSSINGS) $(SWEEPS) > build/ambient/record.md
 	cat build/ambient/record.md
+
+ground: setup layout
+	signoff sim $(GROUND_SWEEPS) ground --corner tt,ss_cold,ff_hot --samples 0 --out build/ground; \
+	python3 scripts/record_sweep.py build/ground/spec/values.csv tt,ss_cold,ff_hot $(GROUND_SWEEPS) > build/ground/record.md
+	cat build/ground/record.md
 
 model-records: setup layout
 	rm -rf build/model && mkdir -p build/model

@@ -9,16 +9,20 @@
 vdd vdd 0 dc {vdd} sin({vdd} {ripple} 100k {delay} 0 0)
 xdut iin clk out vmid vdd 0 fourel
 
-* photodiode and its wire to the pad
-ipd iin 0 dc {ipk} sin({ipk} {ipk} 20k)
-cpd iin 0 20p
+* photodiode on its substrate taps (anode) and its wire to the pad
+* The anode and the chip ground of the clock source and adc loads are the channel's vss
+* unless the ground bench moves them.
+vanode anode 0 dc 0 sin(0 0 20k 0 0 0)
+ipd iin anode dc {ipk} sin({ipk} {ipk} 20k)
+cpd iin anode 20p
 cwire iin 0 1p
 .include benches/wires.inc
 
 * reference clock, high while the photocurrent is above its mean
-vclk clkx 0 pulse(0 {vdd} 0 10n 10n 24.99u 50u)
+vchip chip 0 dc 0 sin(0 0 100k 0 0 0)
+vclk clkx chip pulse(0 {vdd} 0 10n 10n 24.99u 50u)
 rclk clkx clk 1k
 
 * adc sampling capacitors
-cout out 0 10p
-cmid vmid 0 10p
+cout out chip 10p
+cmid vmid chip 10p
