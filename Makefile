@@ -8,7 +8,7 @@ GROUND_SWEEPS := sweeps/ground.toml
 MODEL_SWEEPS := sweeps/model.toml
 MODEL_CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: setup sim test layout layout-png check crossings ambient ground model-records area clean
+.PHONY: setup sim test layout layout-png check crossings ambient ground headroom model-records area clean
 
 setup:
 	sh scripts/setup.sh
@@ -59,6 +59,12 @@ model-records: setup layout
 	python3 scripts/record_sweep.py build/model-records/spec/values.csv $(MODEL_CORNERS) $(MODEL_SWEEPS) > build/model/record.md; \
 	python3 scripts/model_record.py build/model $(MODEL_CORNERS) >> build/model/record.md
 	cat build/model/record.md
+
+# saturation margins of the schematic at ss_cold and at full scale on the highest-gain crossing
+headroom: setup
+	mkdir -p build/headroom
+	python3 scripts/headroom.py > build/headroom/headroom.md
+	cp build/headroom/headroom.md doc/headroom.md
 
 # estimated block areas, with the drawn core's area from its own sign-off
 area: setup layout
