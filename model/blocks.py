@@ -2,7 +2,7 @@
 
 The deck model/blocks.sp holds the block circuits. It is run once, with the
 corner's header and cell netlist from signoff, plus one instance of every
-passive device size found in the filter cells, valued at that corner.
+passive and MOS capacitor size found in the filter cells, valued at that corner.
 """
 import os
 import subprocess
@@ -16,6 +16,8 @@ from .netlist import read_cell
 ROOT = Path(__file__).resolve().parent.parent
 FILTER_CELLS = {"bpf": "cells/bpf.spice", "demod": "cells/demod.spice", "lpf": "cells/lpf.spice"}
 PASSIVE_FREQUENCY = 20e3
+# where the filter nodes rest, as a share of the supply
+REST_SHARE = 0.46
 # the swing ramps of model/blocks.sp
 RAMP_START = 1e-3
 RAMP_LENGTH = 20e-3
@@ -59,32 +61,47 @@ class Parameters:
 
 
 def passive_lines(cells):
-    """Netlist and control lines for one instance of every passive size."""
+    """Netlist and control lines for one instance of every passive size.
+
+    A MOS capacitor is valued with its gate at the filter nodes' rest level
+    (REST_SHARE of the supply) and its drain, source and body on their rail.
+    """
     sizes = sorted({device.size for cell in cells.values() for device in cell.devices})
-    netlist, op_lines, ac_lines = [], [], []
-    for k, (kind, width, length) in enumerate(sizes):
+    netlist, op_lines, ac_lines, drive = [], [], [], []
+    for k, (kind, model, rail, params) in enumerate(sizes):
+        values = " ".join(f"{key}={value}" for key, value in params)
         if kind == "r":
             netlist += [
-                f"xpr{k} pr{k}a pr{k}b pr{k}s sky130_fd_pr__res_high_po w={width} l={length}",
+                f"xpr{k} pr{k}a pr{k}b pr{k}s {model} {values}",
                 f"vpr{k}a pr{k}a 0 dc 1.3",
                 f"vpr{k}b pr{k}b 0 dc 0.3",
                 f"vpr{k}s pr{k}s 0 dc 0 ac 0",
             ]
             op_lines.append(f"let p{k} = 1/abs(i(vpr{k}b))")
             ac_lines.append(f"let p{k} = abs(imag(i(vpr{k}s)))/(2*pi*{PASSIVE_FREQUENCY})")
-        else:
+            drive.append(f"alter vpr{k}s acmag = 1")
+        elif kind == "c":
             netlist += [
-                f"xpc{k} pc{k}a pc{k}b sky130_fd_pr__cap_mim_m3_1 w={width} l={length}",
+                f"xpc{k} pc{k}a pc{k}b {model} {values}",
                 f"vpc{k}a pc{k}a 0 dc 0 ac 0",
                 f"vpc{k}b pc{k}b 0 dc 0",
             ]
             op_lines.append(f"let p{k} = 0")
             ac_lines.append(f"let p{k} = abs(imag(i(vpc{k}b)))/(2*pi*{PASSIVE_FREQUENCY})")
+            drive.append(f"alter vpc{k}a acmag = 1")
+        else:
+            level = "{vdd}" if rail == "vdd" else "0"
+            netlist += [
+                f"xpm{k} pm{k}t pm{k}g pm{k}t pm{k}t {model} {values}",
+                f"vpm{k}g pm{k}g 0 dc {{{REST_SHARE}*vdd}} ac 0",
+                f"vpm{k}t pm{k}t 0 dc {level}",
+            ]
+            op_lines.append(f"let p{k} = 0")
+            ac_lines.append(f"let p{k} = abs(imag(i(vpm{k}t)))/(2*pi*{PASSIVE_FREQUENCY})")
+            drive.append(f"alter vpm{k}g acmag = 1")
     names = " ".join(f"p{k}" for k in range(len(sizes)))
     op_lines.append(f"wrdata passive_op.txt {names}")
     # the passives get their ac drive only for their own run, so the channel's ac run is clean
-    drive = [f"alter vpr{k}s acmag = 1" if kind == "r" else f"alter vpc{k}a acmag = 1"
-             for k, (kind, _, _) in enumerate(sizes)]
     ac_lines = drive + [f"ac lin 1 {PASSIVE_FREQUENCY} {PASSIVE_FREQUENCY}"] + ac_lines
     ac_lines.append(f"wrdata passive_ac.txt {names}")
     return sizes, netlist, op_lines, ac_lines
@@ -200,20 +217,30 @@ def run_blocks(corner):
     return read_parameters(folder, cells, sizes)
 
 
-def read_parameters(folder, cells, sizes):
-    folder = Path(folder)
-    ac = read_table(folder / "ac.txt")
-    frequency = ac["frequency"]
-    op = read_table(folder / "passive_op.txt")
-    at20k = read_table(folder / "passive_ac.txt")
+def read_passives(folder, sizes):
+    """Value of each passive size, ohm or farad, and each resistor's body capacitance, farad."""
+    op = read_table(Path(folder) / "passive_op.txt")
+    at20k = read_table(Path(folder) / "passive_ac.txt")
     values, bodies = {}, {}
     for k, size in enumerate(sizes):
         key = f"p{k}"
+        if key not in op or key not in at20k:
+            raise BlockRunError(f"block run wrote no value for {size[1]} {dict(size[3])}")
         if size[0] == "r":
             values[size] = float(op[key][0])
             bodies[size] = float(at20k[key][0])
         else:
             values[size] = float(at20k[key][0])
+        if not values[size] > 0:
+            raise BlockRunError(f"{size[1]} {dict(size[3])} has no positive value")
+    return values, bodies
+
+
+def read_parameters(folder, cells, sizes):
+    folder = Path(folder)
+    ac = read_table(folder / "ac.txt")
+    frequency = ac["frequency"]
+    values, bodies = read_passives(folder, sizes)
 
     rest_table = read_table(folder / "rest.txt")
     rest = {name: float(column[0]) for name, column in rest_table.items()}

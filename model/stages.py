@@ -93,7 +93,8 @@ def solve_cell(cell, values, bodies, opamp, frequency):
     """Output over input of a filter cell, from its passives and its op-amp's open-loop gain.
 
     The first port is driven and the op-amp output is the output. A resistor's
-    body capacitance to the substrate is split half to each end.
+    body capacitance to the substrate is split half to each end. A MOS capacitor
+    joins its gate node to its rail, which is ac ground like vmid.
     """
     # the level above joins the feedback pin to the op-amp output
     rename = {"fb": cell.opamp[2]}

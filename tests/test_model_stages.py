@@ -15,10 +15,10 @@ def cell_of(devices, opamp=("vmid", "inn", "out")):
     sizes = {}
     parts = []
     for k, (kind, a, b, value) in enumerate(devices):
-        size = (kind, 1.0, float(k + 1))
-        sizes[size] = value
         nodes = (a, b, "vss") if kind == "r" else (a, b)
-        parts.append(Device(f"x{k}", kind, nodes, *size[1:]))
+        device = Device(f"x{k}", kind, nodes, "test", (("l", str(k + 1)), ("w", "1")))
+        sizes[device.size] = value
+        parts.append(device)
     bodies = {size: 0.0 for size in sizes if size[0] == "r"}
     return Cell("test", ("in", "out", "fb", "vmid", "ib", "vdd", "vss"), parts, opamp), sizes, bodies
 
@@ -45,6 +45,32 @@ def test_body_capacitance_of_a_split_resistor_adds_a_pole():
     gain = solve_cell(cell, values, bodies, ideal_opamp, [1.0, pole])
     assert gain[0] == pytest.approx(-1, rel=1e-6)
     assert abs(gain[1]) == pytest.approx(1 / np.sqrt(2), rel=1e-3)
+
+
+@pytest.mark.parametrize("rail", ["vss", "vdd"])
+def test_mos_capacitor_loads_its_gate_node_to_the_rail(rail):
+    cell, values, bodies = cell_of([("r", "in", "na", 50e3), ("r", "na", "inn", 50e3),
+                                    ("r", "fb", "inn", 100e3), ("m", "na", rail, 1e-12)])
+    # 1 pF on na behind 25 kohm: -1 / (1 + s 25k C)
+    pole = 1 / (2 * np.pi * 25e3 * 1e-12)
+    gain = solve_cell(cell, values, bodies, ideal_opamp, [1.0, pole])
+    assert gain[0] == pytest.approx(-1, rel=1e-6)
+    assert gain[1] == pytest.approx(-1 / (1 + 1j), rel=1e-6)
+
+
+def test_read_cell_with_every_capacitor_kind_solves_to_its_pole():
+    cell = read_cell("tests/cases/model_cells.spice", "mixed")
+    values, bodies = {}, {}
+    for k, device in enumerate(cell.devices):
+        if device.kind == "r":
+            values[device.size] = 100e3 if device.name == "xr3" else 50e3
+            bodies[device.size] = 0.0
+        else:
+            values[device.size] = (k + 1) * 1e-13
+    shunt = sum(values[device.size] for device in cell.devices if device.kind != "r")
+    pole = 1 / (2 * np.pi * 25e3 * shunt)
+    gain = solve_cell(cell, values, bodies, ideal_opamp, [pole])
+    assert gain[0] == pytest.approx(-1 / (1 + 1j), rel=1e-6)
 
 
 def mfb_bandpass(r1, r2, ca, cb):
