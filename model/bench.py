@@ -8,6 +8,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 from .blocks import ROOT, BlockRunError, Corner, run_blocks
 from .channel import NOMINAL_GAIN, Channel
 
@@ -16,6 +18,9 @@ INTERFERER = (3.16e-6, 2e3)
 FAILED = 1e3
 # a figure is judged only when its output lies within 6 dB of nominal
 GAIN_WINDOW_DB = 6.0
+# the solved band-pass must follow the simulated one within 2 % over this band
+BPF_BAND = (5e3, 100e3)
+BPF_TOLERANCE_PCT = 2.0
 
 CHANNEL_CONTROL = """
 .control
@@ -105,6 +110,22 @@ def figures(channel, transistor):
     return values
 
 
+def bpf_solve_error(solved, frequency, simulated):
+    """Worst magnitude error of the solved band-pass against the simulated one over BPF_BAND, %."""
+    band = (frequency >= BPF_BAND[0]) & (frequency <= BPF_BAND[1])
+    if np.count_nonzero(band) < 10:
+        raise BlockRunError("band-pass response holds too few points between 5 and 100 kHz")
+    ratio = np.abs(solved(frequency[band])) / np.abs(simulated[band])
+    return float(100 * np.max(np.abs(ratio - 1)))
+
+
+def check_band_pass(values):
+    error = values["bpf_solve_error_pct"]
+    if not error <= BPF_TOLERANCE_PCT:
+        raise BlockRunError(f"solved band-pass departs {error:.3g} % from the simulated one "
+                            f"(at most {BPF_TOLERANCE_PCT} %)")
+
+
 def print_figures(values):
     for name, value in values.items():
         if not math.isfinite(value):
@@ -123,8 +144,12 @@ def run_command(main, name):
 
 def main():
     corner = Corner.from_environment()
-    channel = Channel.from_parameters(run_blocks(corner))
-    print_figures(figures(channel, run_transistors(corner)))
+    parameters = run_blocks(corner)
+    channel = Channel.from_parameters(parameters)
+    values = figures(channel, run_transistors(corner))
+    values["bpf_solve_error_pct"] = bpf_solve_error(channel.bpf, parameters.frequency, parameters.bpf)
+    print_figures(values)
+    check_band_pass(values)
 
 
 if __name__ == "__main__":

@@ -121,3 +121,58 @@ def test_reversed_model_fails():
     values = bench.figures(reversed_channel, 0.1273)
     assert values["dc_error_db"] == -100
     assert values["dc_agreement_pct"] == bench.FAILED
+
+
+GRID = np.logspace(1, 8, 281)
+
+
+def scaled(factor, where=lambda f: np.ones(np.shape(f), dtype=bool)):
+    return lambda f: bandpass(-10.0)(f) * np.where(where(np.asarray(f)), factor, 1.0)
+
+
+def test_solved_band_pass_that_agrees_passes():
+    error = bench.bpf_solve_error(bandpass(-10.0), GRID, bandpass(-10.0)(GRID))
+    assert error == pytest.approx(0.0, abs=1e-9)
+    bench.check_band_pass({"bpf_solve_error_pct": error})
+
+
+@pytest.mark.parametrize("factor", [1.03, 0.97])
+def test_solved_band_pass_three_percent_off_fails(factor):
+    error = bench.bpf_solve_error(scaled(factor), GRID, bandpass(-10.0)(GRID))
+    assert error == pytest.approx(3.0, rel=1e-6)
+    with pytest.raises(BlockRunError):
+        bench.check_band_pass({"bpf_solve_error_pct": error})
+
+
+@pytest.mark.parametrize("factor", [1.03, 0.97])
+def test_worst_point_of_the_band_is_taken(factor):
+    # off only near 90 kHz, inside the band
+    near = scaled(factor, lambda f: (f > 80e3) & (f < 95e3))
+    assert bench.bpf_solve_error(near, GRID, bandpass(-10.0)(GRID)) == pytest.approx(3.0, rel=1e-6)
+    simulated = near(GRID)
+    assert bench.bpf_solve_error(bandpass(-10.0), GRID, simulated) == pytest.approx(
+        100 * abs(1 / factor - 1), rel=1e-6)
+
+
+def test_departure_outside_the_band_is_ignored():
+    outside = scaled(1.5, lambda f: (f < 4e3) | (f > 120e3))
+    assert bench.bpf_solve_error(outside, GRID, bandpass(-10.0)(GRID)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_band_pass_check_limit_and_garbage():
+    bench.check_band_pass({"bpf_solve_error_pct": 1.99})
+    for error in (2.01, float("nan")):
+        with pytest.raises(BlockRunError):
+            bench.check_band_pass({"bpf_solve_error_pct": error})
+
+
+def test_response_without_the_band_fails():
+    grid = np.logspace(5.5, 8, 50)
+    with pytest.raises(BlockRunError):
+        bench.bpf_solve_error(bandpass(-10.0), grid, bandpass(-10.0)(grid))
+
+
+def test_band_pass_disagreement_ends_the_bench_with_a_failure():
+    with pytest.raises(SystemExit) as stop:
+        bench.run_command(lambda: bench.check_band_pass({"bpf_solve_error_pct": 3.0}), "model")
+    assert stop.value.code == 1
