@@ -18,6 +18,8 @@ INTERFERER = (3.16e-6, 2e3)
 FAILED = 1e3
 # a figure is judged only when its output lies within 6 dB of nominal
 GAIN_WINDOW_DB = 6.0
+# ambient photocurrents of the noise figures; the signal's mean adds its own shot noise
+AMBIENT = {"noise_1ua_pa": 1e-6, "noise_5ua_pa": 5e-6}
 # the solved band-pass must follow the simulated one within 2 % over this band
 BPF_BAND = (5e3, 100e3)
 BPF_TOLERANCE_PCT = 2.0
@@ -94,6 +96,7 @@ def figures(channel, transistor):
         "dc_agreement_pct": FAILED,
         "reserve_error_pct": FAILED,
         "noise_pa": FAILED,
+        **{name: FAILED for name in AMBIENT},
         "tia_rf_kohm": channel.tia.rf / 1e3,
         "tia_cf_pf": channel.tia.cf * 1e12,
         "tia_fit_error_pct": channel.tia_fit_error * 100,
@@ -107,6 +110,8 @@ def figures(channel, transistor):
     if near_nominal(model):
         values["reserve_error_pct"] = 100 * abs(with_interferer - model) / model
         values["noise_pa"] = channel.input_noise() * 1e12
+        for name, ambient in AMBIENT.items():
+            values[name] = channel.input_noise(photocurrent=ambient + SIGNAL) * 1e12
     return values
 
 

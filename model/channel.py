@@ -14,6 +14,7 @@ from .stages import band_figures, fit_tia, interpolate_gain, solve_cell, tabulat
 REFERENCE = 20e3
 SAMPLES = 256            # per reference period
 NOMINAL_GAIN = 1.273e6   # V per A of peak photocurrent, 127.3 mV for 100 nA
+ELECTRON = 1.602176634e-19
 
 
 def high_share(cycle, half_width):
@@ -126,15 +127,22 @@ class Channel:
         return float(np.mean(self.run(time, current, phase)))
 
     # noise
-    def output_noise(self, low=0.1, high=10.0):
+    def output_noise(self, low=0.1, high=10.0, photocurrent=0.0):
         """Output noise in LOW to HIGH, V rms: the front end folded by the square wave,
-        the inverter's white floor for the half it is selected, and the low-pass's own."""
+        the inverter's white floor for the half it is selected, and the low-pass's own.
+
+        PHOTOCURRENT, A, adds its shot noise (2 q I, white) at the TIA input, which
+        folds with the front end's own noise.
+        """
+        if photocurrent < 0:
+            raise ValueError("a photocurrent cannot be negative")
         frequency, density = self.noise["front"]
         harmonics = REFERENCE * np.arange(1, 200, 2)
         harmonics = harmonics[harmonics <= frequency[-1]]
         front = np.interp(np.log(harmonics), np.log(frequency), density) ** 2
+        shot = 2 * ELECTRON * photocurrent * np.abs(self.front_end(harmonics)) ** 2
         coefficient = 4 / (np.pi * harmonics / REFERENCE)
-        folded = np.sum(coefficient ** 2 / 2 * front)
+        folded = np.sum(coefficient ** 2 / 2 * (front + shot))
 
         frequency, density = self.noise["inv"]
         band = (frequency >= 10e3) & (frequency <= 200e3)
@@ -149,9 +157,9 @@ class Channel:
         total = (folded + inverter) * gain + lowpass
         return float(np.sqrt(np.trapezoid(total, band)))
 
-    def input_noise(self, low=0.1, high=10.0):
+    def input_noise(self, low=0.1, high=10.0, photocurrent=0.0):
         """Output noise referred to the input by the model's own gain at 100 nA, A rms."""
         gain = (self.dc_output(100e-9) - self.dc_output(0.0)) / 100e-9
         if not gain > 0:
             raise ValueError("the model has no positive gain")
-        return self.output_noise(low, high) / gain
+        return self.output_noise(low, high, photocurrent) / gain

@@ -93,6 +93,15 @@ def test_figures_of_an_agreeing_channel():
     assert values["bpf_gain"] == pytest.approx(10.0, rel=1e-3)
 
 
+@pytest.mark.parametrize("name, ambient", [("noise_1ua_pa", 1e-6), ("noise_5ua_pa", 5e-6)])
+def test_ambient_noise_figures_add_the_shot_noise_of_ambient_and_signal(name, ambient):
+    channel = ideal_channel(bpf=-10.0, noise=noisy_channel().noise)
+    values = bench.figures(channel, 0.1273)
+    # the front end is flat at 1e6 V/A on the harmonics, so the shot noise reads (pi/2) sqrt(2 q I B)
+    shot = np.pi / 2 * np.sqrt(2 * 1.602176634e-19 * (ambient + 100e-9) * 9.9) * 1e12
+    assert values[name] ** 2 - values["noise_pa"] ** 2 == pytest.approx(shot ** 2, rel=3e-3)
+
+
 @pytest.mark.parametrize("transistor", [0.1273 * 2.1, 0.1273 / 2.1, -0.1273, 0.0])
 def test_agreement_fails_when_the_transistors_are_far_from_nominal(transistor):
     assert bench.figures(noisy_channel(), transistor)["dc_agreement_pct"] == bench.FAILED
@@ -114,6 +123,7 @@ def test_dead_model_fails_every_figure():
     assert values["dc_agreement_pct"] == bench.FAILED
     assert values["reserve_error_pct"] == bench.FAILED
     assert values["noise_pa"] == bench.FAILED
+    assert values["noise_1ua_pa"] == values["noise_5ua_pa"] == bench.FAILED
 
 
 def test_reversed_model_fails():

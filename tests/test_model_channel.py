@@ -125,3 +125,45 @@ def test_missing_inverter_band_fails():
 def test_phase_lag_of_an_ideal_chain_is_zero():
     assert ideal_channel().phase_lag() == pytest.approx(0.0, abs=1e-3)
 
+
+
+ELECTRON = 1.602176634e-19
+
+
+def quiet_channel(bpf=-10.0):
+    quiet = white(1e-15)
+    return ideal_channel(bpf=bpf, noise={"front": quiet, "inv": quiet, "lpf": quiet})
+
+
+def test_shot_noise_of_a_photocurrent_reads_pi_over_two_root_2qib():
+    # square-wave detection referred to the peak: (pi/2) sqrt(2 q I B), the odd harmonics
+    # below 1e7 Hz holding all but 0.2 % of the folded power
+    harmonics = np.arange(1, 200, 2)
+    share = np.sum(8 / (np.pi * harmonics) ** 2)
+    expected = np.pi / 2 * np.sqrt(2 * ELECTRON * 5e-6 * 9.9 * share)
+    assert quiet_channel().input_noise(photocurrent=5e-6) == pytest.approx(expected, rel=3e-3)
+    assert quiet_channel().input_noise(photocurrent=1.25e-6) == pytest.approx(expected / 2, rel=3e-3)
+
+
+def test_shot_noise_adds_in_power_to_the_dark_noise():
+    quiet = white(1e-15)
+    channel = ideal_channel(noise={"front": quiet, "inv": quiet, "lpf": white(3e-6)})
+    dark = channel.input_noise()
+    shot = quiet_channel().input_noise(photocurrent=2e-6)
+    assert channel.input_noise(photocurrent=2e-6) == pytest.approx(np.hypot(dark, shot), rel=1e-6)
+
+
+def test_shot_noise_follows_the_front_end_at_each_harmonic():
+    channel = quiet_channel(bpf=bandpass(-10.0))
+    harmonics = np.arange(1, 200, 2)
+    x = harmonics.astype(float)
+    weight = np.abs((1j * x / 0.8) / (1 - x ** 2 + 1j * x / 0.8)) ** 2
+    folded = np.sum(8 / (np.pi * harmonics) ** 2 * weight) * 2 * ELECTRON * 1e-6 * (100e3 * 10) ** 2
+    gain = channel.dc_output(100e-9) / 100e-9
+    expected = np.sqrt(folded * 4 * 9.9) / gain
+    assert channel.input_noise(photocurrent=1e-6) == pytest.approx(expected, rel=3e-3)
+
+
+def test_negative_photocurrent_is_refused():
+    with pytest.raises(ValueError):
+        quiet_channel().output_noise(photocurrent=-1e-6)
