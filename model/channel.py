@@ -28,6 +28,12 @@ def high_share(cycle, half_width):
     return (high_time(cycle + half_width) - high_time(cycle - half_width)) / (2 * half_width)
 
 
+def power_density(at, frequency, density):
+    """Noise power density at AT from a simulated density, V/rtHz, taken as a power law
+    between neighbouring points, as flicker and filter roll-offs are."""
+    return np.exp(2 * np.interp(np.log(at), np.log(frequency), np.log(density)))
+
+
 @dataclass
 class Channel:
     tia: object
@@ -139,7 +145,7 @@ class Channel:
         frequency, density = self.noise["front"]
         harmonics = REFERENCE * np.arange(1, 200, 2)
         harmonics = harmonics[harmonics <= frequency[-1]]
-        front = np.interp(np.log(harmonics), np.log(frequency), density) ** 2
+        front = power_density(harmonics, frequency, density)
         shot = 2 * ELECTRON * photocurrent * np.abs(self.front_end(harmonics)) ** 2
         coefficient = 4 / (np.pi * harmonics / REFERENCE)
         folded = np.sum(coefficient ** 2 / 2 * (front + shot))
@@ -152,7 +158,7 @@ class Channel:
 
         frequency, density = self.noise["lpf"]
         band = np.logspace(np.log10(low), np.log10(high), 400)
-        lowpass = np.interp(np.log(band), np.log(frequency), density) ** 2
+        lowpass = power_density(band, frequency, density)
         gain = np.abs(self.lowpass(band)) ** 2
         total = (folded + inverter) * gain + lowpass
         return float(np.sqrt(np.trapezoid(total, band)))

@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy.special import zeta
 
 from model.channel import Channel
 from model.stages import Tia
@@ -91,6 +92,33 @@ def test_white_front_noise_folds_over_the_odd_harmonics():
     folded = np.sum((4 / (np.pi * harmonics)) ** 2 / 2) * 1e-12
     expected = np.sqrt(folded * 4 * 9.9)
     assert channel.output_noise() == pytest.approx(expected, rel=1e-3)
+
+
+DECADES = np.logspace(-3, 8, 12)
+
+
+def odd_zeta(power):
+    """Sum of k**-power over odd k, (1 - 2**-power) zeta(power)."""
+    return (1 - 2.0 ** -power) * zeta(power)
+
+
+@pytest.mark.parametrize("slope", [1, 2])
+def test_front_noise_falling_as_a_power_of_frequency_folds_to_its_sum(slope):
+    # density 1 uV/rtHz at 20 kHz falling as f**-slope, given only at whole decades:
+    # each odd harmonic k brings (8 / pi^2 k^2) (1e-6 k**-slope)^2
+    quiet = white(1e-15)
+    front = (DECADES, 1e-6 * (DECADES / 20e3) ** -slope)
+    channel = ideal_channel(noise={"front": front, "inv": quiet, "lpf": quiet})
+    folded = 8 / np.pi ** 2 * 1e-12 * odd_zeta(2 + 2 * slope)
+    assert channel.output_noise() == pytest.approx(np.sqrt(folded * 4 * 9.9), rel=1e-4)
+
+
+def test_low_pass_flicker_integrates_to_its_logarithm():
+    # 3 uV/rtHz at 1 Hz with a 1/f power density, given only at whole decades
+    quiet = white(1e-15)
+    flicker = (DECADES, 3e-6 / np.sqrt(DECADES))
+    channel = ideal_channel(noise={"front": quiet, "inv": quiet, "lpf": flicker})
+    assert channel.output_noise() == pytest.approx(np.sqrt(9e-12 * np.log(100)), rel=1e-4)
 
 
 def test_inverter_floor_counts_for_its_half_and_the_low_pass_adds_its_own():
