@@ -39,7 +39,10 @@ end
 * thermal noise of the band-pass and bias resistors, referred to the input
 * the core's own devices are renumbered on its extraction, so they are not read by name
 let silent = 0
+* a name that is not found leaves the zeros below, so a renamed resistor counts as silent
 foreach r xf.xr1 xf.xr2a xf.xr2b xf.xr2c xf.xr2d xf.xop.xrz xb.xriso xb.xrfb xb.xbuf.xrz xb.xcore.xrs xb.xcore.xrd1 xb.xcore.xrd2 xb.xcore.xrl
+  let body = 0*unitvec(2)
+  let head = 0*unitvec(2)
   let body = onoise_r.{$r}.rbody_thermal
   let head = onoise_r.{$r}.rhead_thermal
   let rn = sqrt(body[0]^2 + head[0]^2)/gain*1e12
