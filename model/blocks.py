@@ -107,10 +107,25 @@ def passive_lines(cells):
     return sizes, netlist, op_lines, ac_lines
 
 
+def inline(text):
+    """TEXT with each include of benches/ replaced by that file's own text, and cells/ included by absolute path.
+
+    A nested include is read relative to the run folder, so the bench files are inlined rather than included.
+    """
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("benches/"):
+            lines.append(inline((ROOT / words[1]).read_text()))
+        else:
+            lines.append(line.replace(".include cells/", f".include {ROOT}/cells/"))
+    return "\n".join(lines)
+
+
 def with_corner(corner, deck, netlist=()):
     """A deck of model/ behind the corner's header and netlist, its includes made absolute."""
     title, _, body = (ROOT / "model" / deck).read_text().partition("\n")
-    body = body.replace(".include cells/", f".include {ROOT}/cells/")
+    body = inline(body) + "\n"
     head = [title, f".include {corner.header}", f".include {corner.netlist}", *netlist]
     return "\n".join(head) + "\n" + body
 

@@ -7,16 +7,20 @@ import csv
 import json
 import math
 import os
+import re
 
 import numpy as np
 
 from .bench import INTERFERER, SIGNAL, print_figures, run_command
-from .blocks import ROOT, BlockRunError, Corner, run_blocks
+from .blocks import ROOT, BlockRunError, Corner, run_blocks, run_deck, with_corner
 from .channel import REFERENCE, Channel
 
 # 100 ms windows hold whole periods of every frequency on a 10 Hz grid
 LONG_WINDOW = 2000
 FREQUENCY_STEP = 10.0
+# peak photocurrents of model/linearity.sp, nA
+TRANSISTOR_LEVELS = (0, 10, 20, 50, 100, 200, 300, 400, 500)
+AMBIENT_UA = np.linspace(0, 5, 11)
 
 
 def on_grid(frequencies):
@@ -66,6 +70,41 @@ def reserve(channel):
     return rows
 
 
+def read_transistor_linearity(text):
+    """Rows (input nA, output mV, error %) of model/linearity.sp's log: the output above the dark
+    output, against the gain at 100 nA."""
+    found = {}
+    for level, value in re.findall(r"^out(\d+)na_mv = (\S+)$", text, re.M):
+        if int(level) in found:
+            raise BlockRunError(f"transistor linearity printed {level} nA twice")
+        try:
+            found[int(level)] = float(value)
+        except ValueError:
+            raise BlockRunError(f"transistor linearity printed {value!r} at {level} nA") from None
+    missing = [level for level in TRANSISTOR_LEVELS if level not in found]
+    if missing:
+        raise BlockRunError(f"transistor linearity printed no output at {missing} nA")
+    if any(not abs(value) < 1e6 for value in found.values()):
+        raise BlockRunError("a transistor linearity point failed its measurement")
+    valid = re.findall(r"^valid = (\S+)$", text, re.M)
+    if valid != ["1"]:
+        raise BlockRunError("transistor linearity run failed its prediction or gain check")
+    dark = found[0]
+    gain = (found[100] - dark) / 100
+    return [(level, found[level], 100 * ((found[level] - dark) / (gain * level) - 1))
+            for level in TRANSISTOR_LEVELS if level > 0]
+
+
+def transistor_linearity(corner):
+    run_deck(corner.folder, "model_linearity", with_corner(corner, "linearity.sp"), "model linearity done")
+    return read_transistor_linearity((corner.folder / "model_linearity.log").read_text())
+
+
+def ambient_noise(channel):
+    """0.1 to 10 Hz input noise against ambient photocurrent, with the 100 nA signal's mean."""
+    return [(ambient, channel.input_noise(photocurrent=ambient * 1e-6 + SIGNAL) * 1e12) for ambient in AMBIENT_UA]
+
+
 def front_noise(channel):
     frequency, density = channel.noise["front"]
     return list(zip(frequency, density / np.abs(channel.front_end(frequency))))
@@ -108,6 +147,8 @@ def main():
         "phase": (("phase_deg", "output_mv"), phase(channel)),
         "reserve": (("interferer_hz", "error_pct"), reserve(channel)),
         "noise": (("frequency_hz", "input_density_a_rthz"), front_noise(channel)),
+        "noise_ambient": (("ambient_ua", "input_noise_pa"), ambient_noise(channel)),
+        "linearity_transistors": (("input_na", "output_mv", "error_pct"), transistor_linearity(corner)),
     }
     for name, (header, rows) in records.items():
         write_csv(folder / f"{name}.csv", header, rows)
@@ -122,6 +163,7 @@ def main():
         "channel_gain_mv_per_na": (output - channel.dc_output(0.0)) / SIGNAL * 1e-6,
         "dc_output_mv": output * 1e3,
         "noise_pa": channel.input_noise() * 1e12,
+        "noise_5ua_pa": channel.input_noise(photocurrent=5e-6 + SIGNAL) * 1e12,
     }
     for stage, (low, high) in channel.swing.items():
         summary[f"swing_{stage}_low_v"] = low
@@ -132,6 +174,7 @@ def main():
     selective = dict(records["selectivity"][1])
     figures = {
         "linearity_worst_pct": max(abs(row[2]) for row in records["linearity"][1]),
+        "transistor_linearity_worst_pct": max(abs(row[2]) for row in records["linearity_transistors"][1]),
         "reserve_worst_pct": max(abs(row[1]) for row in records["reserve"][1]),
         "best_phase_deg": peak[0],
         "rejection_2k_db": 20 * math.log10(selective[2e3] / selective[REFERENCE]),

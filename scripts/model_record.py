@@ -12,6 +12,7 @@ from pathlib import Path
 LINEARITY_POINTS = (1, 10, 100, 200, 300, 400, 500)
 SELECTIVITY_POINTS = (10, 100, 1e3, 2e3, 10e3, 19e3, 19.5e3, 19.9e3, 20e3, 20.1e3, 20.5e3, 21e3, 40e3, 60e3, 100e3, 200e3)
 PHASE_POINTS = (0, 30, 45, 60, 90, 180)
+AMBIENT_POINTS = (0, 1, 2, 3, 4, 5)
 
 
 def read(folder, name):
@@ -36,7 +37,8 @@ def table(title, header, lines):
 def main(root, corners):
     root = Path(root)
     folders = {corner: root / corner for corner in corners}
-    data = {corner: {name: read(folder, name) for name in ("linearity", "selectivity", "phase", "reserve")}
+    names = ("linearity", "linearity_transistors", "selectivity", "phase", "reserve", "noise_ambient")
+    data = {corner: {name: read(folder, name) for name in names}
             for corner, folder in folders.items()}
     summary = {corner: json.loads((folder / "summary.json").read_text()) for corner, folder in folders.items()}
     parts = []
@@ -53,6 +55,12 @@ def main(root, corners):
         lines.append([f"{point:g}", *(f"{nearest(data[c]['linearity'], 'input_na', point)['error_pct']:+.3f}" for c in corners)])
     parts.append(table("Linearity: departure from the 100 nA gain, %, dark output taken away",
                        ["input, nA peak", *corners], lines))
+
+    levels = [row["input_na"] for row in data[corners[0]]["linearity_transistors"]]
+    lines = [[f"{level:g}", *(f"{nearest(data[c]['linearity_transistors'], 'input_na', level)['error_pct']:+.3f}" for c in corners)]
+             for level in levels]
+    parts.append(table("Linearity on transistors: departure from the 100 nA gain, %, dark output taken away "
+                       "(model/linearity.sp, outputs predicted by the low-pass from 0.3 ms runs)", ["input, nA peak", *corners], lines))
 
     lines = []
     for point in SELECTIVITY_POINTS:
@@ -74,6 +82,10 @@ def main(root, corners):
         lines.append([f"{frequency:g}", *(f"{value:+.3f}" + (" (missed)" if abs(value) > 1 else "") for value in values)])
     parts.append(table("Dynamic reserve: output error for a 3.16 uA interferer against 100 nA, % (limit 1 %)",
                        ["interferer, Hz", *corners], lines))
+    lines = [[f"{point:g}", *(f"{nearest(data[c]['noise_ambient'], 'ambient_ua', point)['input_noise_pa']:.3g}" for c in corners)]
+             for point in AMBIENT_POINTS]
+    parts.append(table("Input noise in 0.1 to 10 Hz against ambient photocurrent, pA rms, with the shot noise of the ambient "
+                       "and of the 100 nA signal's mean", ["ambient, uA", *corners], lines))
     print("\n" + "\n".join(parts))
 
 

@@ -51,13 +51,14 @@ def new_figure(rows=1):
     return figure, axes[:, 0]
 
 
-def draw(axis, curves, x, y, scale=1.0, transform=None):
+def draw(axis, curves, x, y, scale=1.0, transform=None, marker=None, width=1.2, labelled=True):
     for corner, data in curves.items():
         colour, line = STYLES[corner]
         values = [scale * v for v in data[y]]
         if transform is not None:
             values = [transform(v) for v in values]
-        axis.plot(data[x], values, color=colour, linestyle=line, linewidth=1.2, label=corner)
+        axis.plot(data[x], values, color=colour, linestyle=line, linewidth=width, marker=marker, markersize=3,
+                  label=corner if labelled else None)
 
 
 def save(figure, axes, path):
@@ -79,14 +80,17 @@ def plot_tia(curves, path):
 
 
 def plot_linearity(curves, path):
+    model, transistors = curves
     figure, (output, error) = new_figure(2)
-    draw(output, curves, "input_na", "output_mv")
-    draw(error, curves, "input_na", "error_pct")
+    draw(output, transistors, "input_na", "output_mv", marker="o")
+    draw(error, transistors, "input_na", "error_pct", marker="o")
+    draw(error, model, "input_na", "error_pct", width=0.6, labelled=False)
     output.set_xscale("log")
     output.set_yscale("log")
     output.set_ylabel("DC output (mV)")
     error.set_ylabel("error (%)")
     error.set_xlabel("input, peak photocurrent at 20 kHz (nA)")
+    error.text(0.02, 0.04, "points: transistors, thin lines: model", transform=error.transAxes, fontsize=7)
     save(figure, [output], path)
 
 
@@ -115,7 +119,13 @@ def plot_phase(curves, path):
 def plot_reserve(curves, path):
     figure, (axis,) = new_figure()
     draw(axis, curves, "interferer_hz", "error_pct")
+
+    # linear within 0.1 % and logarithmic beyond, so that the 1 % limit and the overload both show
     axis.set_xscale("log")
+    axis.set_yscale("symlog", linthresh=0.1, linscale=0.5)
+    for limit in (-1, 1):
+        axis.axhline(limit, color="grey", linestyle="-.", linewidth=0.8)
+    axis.text(0.02, 0.9, "limit ±1 %", transform=axis.transAxes, fontsize=7, color="grey")
     axis.set_ylabel("output error (%)")
     axis.set_xlabel("frequency of a 3.16 µA interferer (Hz)")
     save(figure, [axis], path)
@@ -131,13 +141,25 @@ def plot_noise(curves, path):
     save(figure, [axis], path)
 
 
+def plot_noise_ambient(curves, path):
+    figure, (axis,) = new_figure()
+    draw(axis, curves, "ambient_ua", "input_noise_pa", marker="o")
+    axis.set_xlim(left=0)
+    axis.set_ylim(bottom=0)
+    axis.set_ylabel("input noise, 0.1 to 10 Hz (pA rms)")
+    axis.set_xlabel("ambient photocurrent (µA), with 100 nA of signal")
+    save(figure, [axis], path)
+
+
 PLOTS = [
     ("tia_z.csv", ["frequency_hz", "magnitude_ohm", "phase_deg"], plot_tia, "curve_tia_z.png"),
-    ("linearity.csv", ["input_na", "output_mv", "error_pct"], plot_linearity, "curve_linearity.png"),
+    (("linearity.csv", "linearity_transistors.csv"), ["input_na", "output_mv", "error_pct"], plot_linearity,
+     "curve_linearity.png"),
     ("selectivity.csv", ["frequency_hz", "output_mv"], plot_selectivity, "curve_selectivity.png"),
     ("phase.csv", ["phase_deg", "output_mv"], plot_phase, "curve_phase.png"),
     ("reserve.csv", ["interferer_hz", "error_pct"], plot_reserve, "curve_reserve.png"),
     ("noise.csv", ["frequency_hz", "input_density_a_rthz"], plot_noise, "curve_noise.png"),
+    ("noise_ambient.csv", ["ambient_ua", "input_noise_pa"], plot_noise_ambient, "curve_noise_ambient.png"),
 ]
 
 
@@ -147,7 +169,12 @@ def main(argv):
     model_dir, out_dir = Path(argv[1]), Path(argv[2])
 
     # every curve is read before any picture is written, so a bad record leaves the old set whole
-    curves = [(read_corners(model_dir, name, columns), plot, picture) for name, columns, plot, picture in PLOTS]
+    curves = []
+    for names, columns, plot, picture in PLOTS:
+        if isinstance(names, str):
+            curves.append((read_corners(model_dir, names, columns), plot, picture))
+        else:
+            curves.append(([read_corners(model_dir, name, columns) for name in names], plot, picture))
 
     out_dir.mkdir(parents=True, exist_ok=True)
     for data, plot, picture in curves:

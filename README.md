@@ -70,7 +70,7 @@ The TIA core is drawn from the kit's Magic device generators by layout/tia_core.
 
 The channel model in model/ is Python (numpy and scipy). It follows the signal path stage by stage. The TIA is the feedback equation with RF, CF, a two-pole op-amp and the 21 pF at its input, fitted to the drawn core's ac response. The band-pass, the demodulator's inverter and the low-pass are solved node by node from their cells' resistors and capacitors, valued at the corner, around the simulated open-loop gain of their own op-amp. Their cells may hold res_high_po, cap_mim_m3_1, cap_mim_m3_2 and MOS capacitors (a 1.8 V nfet or pfet with drain, source and body on vss, or on vdd for a pfet), and any other device is an error. Each size is valued at the corner by a small-signal run of its own at 20 kHz, a MOS capacitor with its gate at 0.46 vdd, where the filter nodes rest. The demodulator applies the clock in time over whole chopper periods, so odd harmonics, phase errors, the inverter's chopped offset and a signal off 20 kHz come out of one calculation. Each stage passes through its own transfer curve, so the model compresses and clips where the transistors do. Noise is the front end's .noise density at the odd harmonics of 20 kHz folded by the square wave (each density taken as a power law between its simulated points), the inverter's white floor for the half of each period it is selected, and the low-pass's own noise. The photodiode's shot noise (2qI, white at the TIA input) folds with the front end's noise. The bench prints the 0.1 Hz to 10 Hz input noise dark (noise_pa), and with 1 µA and 5 µA of ambient photocurrent (noise_1ua_pa, noise_5ua_pa), where I is the ambient plus the 100 nA signal's mean. These read 3.71, 4.60 and 6.93 pA rms at tt, 3.98, 4.88 and 7.28 at ss_cold and 4.84, 5.86 and 8.62 at ff_hot (`signoff sim signoff/fourel.toml model` at each corner). The ambient's DC is taken not to move the front end's own noise.
 
-Every parameter comes from the block runs (model/blocks.sp and model/swing.sp) that the command bench `model` makes at the corner under test through signoff's header and netlist, beside one transistor transient of the whole channel for comparison. The bench also holds the solved band-pass against the band-pass response of its own block run, and ends with a non-zero exit when the two differ by more than 2 % in magnitude anywhere from 5 kHz to 100 kHz. The worst point is printed as bpf_solve_error_pct, 0.010 % at tt and 0.014 % at ss_cold and ff_hot (`signoff sim signoff/fourel.toml model` at each corner). `make model-records` runs the long records at tt, ss_cold and ff_hot: linearity from 1 nA to 500 nA, output against light frequency from 10 Hz to 200 kHz, output against the clock's phase, and the dynamic reserve against interferer frequency. Their results, failures included, are in doc/model-records.md.
+Every parameter comes from the block runs (model/blocks.sp and model/swing.sp) that the command bench `model` makes at the corner under test through signoff's header and netlist, beside one transistor transient of the whole channel for comparison. The bench also holds the solved band-pass against the band-pass response of its own block run, and ends with a non-zero exit when the two differ by more than 2 % in magnitude anywhere from 5 kHz to 100 kHz. The worst point is printed as bpf_solve_error_pct, 0.010 % at tt and 0.014 % at ss_cold and ff_hot (`signoff sim signoff/fourel.toml model` at each corner). `make model-records` runs the long records at tt, ss_cold and ff_hot: linearity from 1 nA to 500 nA, output against light frequency from 10 Hz to 200 kHz, output against the clock's phase, the dynamic reserve against interferer frequency, and the input noise against ambient light from 0 to 5 µA. The same bench also runs the transistor channel at nine levels from dark to 500 nA (model/linearity.sp), so that the linearity record has transistor points beside the model's. Their results, failures included, are in doc/model-records.md.
 
 ## Key parameters
 

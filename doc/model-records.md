@@ -2,7 +2,7 @@
 
 The channel model's long records are too long for CI. They were run by `make model-records` on this revision at tt, ss_cold and ff_hot (`signoff sim sweeps/model.toml model_records`, block runs with the extracted TIA core and the other cells' schematics), and the tables below were written by scripts/record_sweep.py and scripts/model_record.py from that run and copied here unchanged. The curves of doc/datasheet.md are drawn from the same run.
 
-The two rows judge each record's worst figure against the limit of the row it stands for. records_reserve takes the worst interferer from 50 Hz to 200 kHz, while the dynamic_reserve row is stated for 2 kHz only, so its misses mark the frequencies where the band-pass overloads and are not a failure of the specification. The selectivity table gives the largest move of the output from its dark value, which off the carrier is the amplitude of the beat after the low-pass.
+The rows judge each record's worst figure against the limit of the row it stands for. records_transistor_linearity reads the transistor channel itself at nine levels from dark to 500 nA (model/linearity.sp, run by the records bench at each corner), each output predicted by the low-pass from a 0.3 ms run and the prediction checked against a settled run at 100 nA, so the linearity curve of the datasheet carries transistor points beside the model's line. records_reserve takes the worst interferer from 50 Hz to 200 kHz, while the dynamic_reserve row is stated for 2 kHz only, so its misses mark the frequencies where the band-pass overloads and are not a failure of the specification. The selectivity table gives the largest move of the output from its dark value, which off the carrier is the amplitude of the beat after the low-pass.
 
 ## Rows
 
@@ -10,6 +10,7 @@ The two rows judge each record's worst figure against the limit of the row it st
 |---|---|---|---|---|
 | records_linearity | at most 2 % | 0.002187 | 6.661e-14 | 0.01039 |
 | records_reserve | at most 1 % | 123.2 (missed) | 125.4 (missed) | 140 (missed) |
+| records_transistor_linearity | at most 2 % | 0.01965 | 0.01351 | 0.008134 |
 
 Missed or not run: records_reserve at tt (123.2); records_reserve at ss_cold (125.4); records_reserve at ff_hot (140).
 
@@ -38,6 +39,19 @@ Missed or not run: records_reserve at tt (123.2); records_reserve at ss_cold (12
 | 300 | +0.000 | +0.000 | -0.000 |
 | 400 | +0.000 | +0.000 | -0.002 |
 | 500 | -0.002 | +0.000 | -0.010 |
+
+## Linearity on transistors: departure from the 100 nA gain, %, dark output taken away (model/linearity.sp, outputs predicted by the low-pass from 0.3 ms runs)
+
+| input, nA peak | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 10 | -0.000 | -0.013 | -0.003 |
+| 20 | -0.001 | -0.010 | +0.002 |
+| 50 | -0.002 | -0.005 | +0.002 |
+| 100 | +0.000 | +0.000 | +0.000 |
+| 200 | -0.001 | +0.007 | -0.001 |
+| 300 | -0.003 | +0.011 | -0.002 |
+| 400 | -0.009 | +0.013 | -0.001 |
+| 500 | -0.020 | +0.014 | -0.008 |
 
 ## Selectivity: output move for 100 nA peak at the light frequency, mV (clock at 20 kHz)
 
@@ -91,4 +105,15 @@ Missed or not run: records_reserve at tt (123.2); records_reserve at ss_cold (12
 | 50000 | -92.764 (missed) | -111.705 (missed) | -84.453 (missed) |
 | 100000 | -16.855 (missed) | -27.495 (missed) | -39.004 (missed) |
 | 200000 | -0.008 | -0.008 | -0.094 |
+
+## Input noise in 0.1 to 10 Hz against ambient photocurrent, pA rms, with the shot noise of the ambient and of the 100 nA signal's mean
+
+| ambient, uA | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0 | 3.8 | 4.07 | 4.94 |
+| 1 | 4.6 | 4.88 | 5.86 |
+| 2 | 5.28 | 5.58 | 6.66 |
+| 3 | 5.88 | 6.2 | 7.37 |
+| 4 | 6.42 | 6.76 | 8.02 |
+| 5 | 6.93 | 7.28 | 8.62 |
 
