@@ -6,8 +6,9 @@ CROSSING_BENCHES := tia_ac tia_noise tia_loop tia_dev loops channel fullscale ri
 
 MODEL_SWEEPS := sweeps/model.toml
 MODEL_CORNERS := tt,ss_cold,ff_hot
+CLOCK_SWEEPS := sweeps/clock.toml
 
-.PHONY: setup sim test layout layout-png check crossings ambient model-records clean
+.PHONY: setup sim test layout layout-png check crossings ambient model-records clock clean
 
 setup:
 	sh scripts/setup.sh
@@ -53,6 +54,18 @@ model-records: setup layout
 	python3 scripts/record_sweep.py build/model-records/spec/values.csv $(MODEL_CORNERS) $(MODEL_SWEEPS) > build/model/record.md; \
 	python3 scripts/model_record.py build/model $(MODEL_CORNERS) >> build/model/record.md
 	cat build/model/record.md
+
+# doc/clock.md is written here whole, from the sweep's values
+clock: setup layout
+	signoff sim $(CLOCK_SWEEPS) clock --corner $(MODEL_CORNERS) --samples 0 --out build/clock; \
+	python3 scripts/record_sweep.py build/clock/spec/values.csv $(MODEL_CORNERS) $(CLOCK_SWEEPS) > build/clock/record.md
+	{ echo "# Clock sweep"; echo; \
+	  echo "Written by \`make clock\` from \`signoff sim $(CLOCK_SWEEPS) clock\` at $(MODEL_CORNERS) through scripts/record_sweep.py."; \
+	  echo "Each value is the change of the DC output for 100 nA peak, in per cent, against the output with the nominal clock"; \
+	  echo "(50 % duty, 10 ns edges, 20 kHz), on the channel's schematic with the extracted TIA core."; \
+	  echo "The deck is benches/clock.sp, and the datasheet's clock requirements are read from this table."; \
+	  echo; cat build/clock/record.md; } > doc/clock.md
+	cat doc/clock.md
 
 clean:
 	rm -rf build

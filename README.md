@@ -116,6 +116,6 @@ Two commands do the whole set-up on a fresh machine:
 
 `make test` runs the tests alone: the model's stages and figures, and each bench's own measurement lines on stand-in circuits with known answers.
 
-Sweeps too long for CI are make targets whose results are recorded in doc/crossings.md and doc/model-records.md: `make crossings` runs every row's bench at six crossings of process, supply, temperature and passives, `make ambient` runs the 5 µA ambient bench at the three corners and the crossings, and `make model-records` runs the model's long records.
+Sweeps too long for CI are make targets whose results are recorded in doc/crossings.md, doc/model-records.md and doc/clock.md: `make crossings` runs every row's bench at six crossings of process, supply, temperature and passives, `make ambient` runs the 5 µA ambient bench at the three corners and the crossings, `make model-records` runs the model's long records, and `make clock` runs the channel with the reference clock's duty cycle, edges and frequency moved (doc/clock.md).
 
 The PDK must be installed under `$PDK_ROOT` (sky130A), with ngspice and Magic on the path.
