@@ -37,13 +37,39 @@ The channel is the subcircuit `fourel` in cells/fourel.spice, with ports `iin cl
 | pin | direction | level | load or source |
 |---|---|---|---|
 | iin | input | held at `vmid` by the TIA | photodiode cathode, with its anode on `vss`. Up to 20 pF of photodiode plus 1 pF of wire to the pad. Signal up to 500 nA peak at 20 kHz, ambient DC up to 5 µA |
-| clk | input | CMOS, 0 V to `vdd`, 20 kHz, 50 % duty | high while the light is on. The benches drive it through 1 kΩ with 10 ns edges. It drives one minimum inverter (nfet 0.84/0.15 µm, pfet 1.68/0.15 µm) |
+| clk | input | CMOS, 0 V to `vdd`, 20 kHz, 50 % duty, within the clock requirements below | high while the light is on. The benches drive it through 1 kΩ with 10 ns edges. It drives one minimum inverter (nfet 0.84/0.15 µm, pfet 1.68/0.15 µm) |
 | out | output | `vmid` + 1.273 mV per nA of in-phase peak photocurrent | read against `vmid`, up to 10 pF of ADC sampling capacitance |
 | vmid | output | 0.46 `vdd` | any capacitance from 10 pF to 1 nF to `vss`, and an ADC sampling it with up to 10 pF once per reference period |
 | vdd | supply | 1.62 V to 1.98 V | supply current in the key parameters |
 | vss | ground | 0 V | substrate and photodiode anode |
 
 The output must be read differentially against `vmid`, because `vmid` moves with the supply. The loads above are capacitive, and no resistive load on `vmid` or `out` has been run.
+
+## Absolute maximum conditions
+
+The kit's documentation states, for each device, the voltages within which its SPICE models are valid, and gives no separate absolute maximum ratings (SkyWater SKY130 PDK documentation, Device Details, sections "1.8V NMOS FET", "1.8V low-VT NMOS FET", "1.8V PMOS FET", "1.8V low-VT PMOS FET" and "MiM capacitors"). Fourel is built from those transistors, res_high_po resistors and MIM capacitors alone, so its absolute maximum conditions are those ranges. No run has been made outside them, and no figure in this datasheet holds there. The channel has no ESD protection of its own, which must be provided by the pads around it.
+
+| condition | min | max | kit range behind it |
+|---|---|---|---|
+| supply, `vdd` to `vss` | 0 V | 1.95 V | VDS and VGS from 0 V to 1.95 V (nfet_01v8, nfet_01v8_lvt) and from 0 V to −1.95 V (pfet_01v8, pfet_01v8_lvt) |
+| `clk`, `iin`, `vmid`, `out` | `vss` | `vdd` | `clk`, `iin` and `vmid` reach gates, whose VGS must stay within 0 V to 1.95 V of their nfet's source and 0 V to −1.95 V of their pfet's, and `vmid` and `out` reach drains, whose bodies on `vss` and `vdd` allow VBS from +0.3 V to −1.95 V (nfet) and from −0.1 V to +1.95 V (pfet) |
+| voltage across a MIM capacitor | | 5.0 V | cap_mim_m3_1 and cap_mim_m3_2, never reached inside the channel |
+
+The specification's high-supply corner (ff_hot, 1.98 V) lies 30 mV above the kit's 1.95 V, so every ff_hot figure was simulated on models 30 mV beyond their stated range. Temperature is characterised from −40 °C to 125 °C, the specification's corners, and the kit's sections state no temperature limit.
+
+## Clock requirements
+
+`clk` sets the demodulator's switching instants and, divided by two, the chopper of its inverter, so its frequency, duty cycle and edges reach the output directly. The light must be modulated from the same clock. The requirements below keep the DC output for 100 nA within 2.5 % (0.21 dB) of its value with the nominal clock at tt, ss_cold and ff_hot. Each is read from the clock sweep (`make clock`, benches/clock.sp, recorded in doc/clock.md), which changes one property of the benches' nominal clock at a time (50 % duty, 10 ns edges, 20 kHz, driven through 1 kΩ) and compares the output. Each point's output is predicted by the low-pass from a 0.3 ms run, and the prediction is checked against a settled 4 ms run with the nominal clock (within 0.09 % at every corner).
+
+| parameter | min | typ | max | output change at the limits, worst corner |
+|---|---|---|---|---|
+| frequency, light and clock together | 19.8 kHz | 20 kHz | 20.2 kHz | +1.74 % at 19.8 kHz and −1.72 % at 20.2 kHz (ff_hot) |
+| duty cycle, share of the period with `clk` high | 49 % | 50 % | 51 % | −2.40 % at 49 % and +2.21 % at 51 % (ff_hot) |
+| edge time, linear from 0 V to `vdd` |  | 10 ns | 1 µs | +0.08 % at 1 µs (ss_cold) |
+| level | `vss` |  | `vdd` | CMOS, into one minimum inverter |
+| delay of the rising edge behind the light's rising mean crossing |  | 0 |  | see Clock alignment |
+
+Duty cycle and frequency act through the channel's phase lag at the carrier. The sweep holds the rising edge on the light, so a duty error moves the falling edge, and the output moves in proportion to the lag. At tt (10.5° of lag) a duty of 48 % and 52 % moves the output by −1.55 % and +0.77 %, and at ff_hot (36.4°) by −5.00 % and +4.21 %. A frequency error moves the band-pass's gain and phase at the carrier, by about 1.7 % per 200 Hz at ff_hot and 1.0 % per 200 Hz at ss_cold. Edges of up to 1 µs move the output by less than 0.08 % at every corner, so the clock needs no sharp edges. doc/clock.md also holds the wider points of the sweep (duty from 40 % to 60 %, frequency from 18 kHz to 22 kHz) with their misses. The phase and selectivity records of the model (doc/model-records.md) give the output against the delay of `clk` behind the light and against a light frequency that differs from the clock's.
 
 ## Electrical characteristics
 
@@ -84,7 +110,7 @@ Generated by scripts/datasheet_tables.py from `signoff run signoff/fourel.toml` 
 
 ## Typical performance curves
 
-The curves are drawn by scripts/plot_curves.py (`make curves`) from the records of the Python channel model (`make model-records`), whose parameters come from block simulations at each corner with the extracted TIA core. Each curve shows tt, ss_cold and ff_hot. doc/model-records.md holds the same records as tables.
+The curves are drawn by scripts/plot_curves.py (`make curves`) from the records of the Python channel model (`make model-records`), whose parameters come from block simulations at each corner with the extracted TIA core. The linearity curve also carries transistor points from the same records. Each curve shows tt, ss_cold and ff_hot. doc/model-records.md holds the same records as tables.
 
 ![TIA transimpedance against frequency](curve_tia_z.png)
 
@@ -92,7 +118,7 @@ The TIA's transimpedance and phase, 10 Hz to 100 MHz, with 20 pF of photodiode a
 
 ![DC output against input amplitude](curve_linearity.png)
 
-DC output and its departure from the 100 nA gain against the peak photocurrent at 20 kHz, the dark output taken away.
+DC output and its departure from the 100 nA gain against the peak photocurrent at 20 kHz, the dark output taken away. The points are the transistor channel at nine levels (model/linearity.sp, run by the records bench, each output predicted by the low-pass from a 0.3 ms run), and the thin lines are the model's own curve. The transistors depart by at most 0.020 % up to 500 nA (tt), in line with the fullscale bench at 500 nA.
 
 ![Output against light frequency](curve_selectivity.png)
 
@@ -104,15 +130,42 @@ DC output for 100 nA peak against the delay of `clk` behind the light.
 
 ![Dynamic reserve against interferer frequency](curve_reserve.png)
 
-Output error for a 3.16 µA interferer (with its own DC) against 100 nA, against the interferer's frequency. The 30 dB reserve holds for interferers below about 2 kHz at tt and ss_cold, and is lost at ff_hot already near 2 kHz, where the band-pass output clips. Between about 3 kHz and 100 kHz the interferer overloads the band-pass at every corner.
+Output error for a 3.16 µA interferer (with its own DC) against 100 nA, against the interferer's frequency, on a scale that is linear within ±0.1 % and logarithmic beyond, with the ±1 % limit drawn. The 30 dB reserve holds for interferers below about 2 kHz at tt and ss_cold, and is lost at ff_hot already near 2 kHz, where the band-pass output clips. Between about 3 kHz and 100 kHz the interferer overloads the band-pass at every corner.
 
 ![Front-end noise](curve_noise.png)
 
 Noise of the band-pass output referred to the photocurrent, from .noise of the TIA and band-pass with the bias block.
 
+![Input noise against ambient light](curve_noise_ambient.png)
+
+Input-referred noise from 0.1 Hz to 10 Hz against the ambient photocurrent, with 100 nA of signal. The photodiode's shot noise (2qI, with I the ambient plus the signal's 100 nA mean) is white at the TIA input and is folded by the demodulator like the front end's own noise. The model takes the front end's own noise from its dark .noise run, so any change of it with the ambient's DC is left out.
+
 The drawn TIA core (81.6 µm by 225.1 µm) is shown below, rendered from the GDS by `make layout-png`.
 
 ![TIA core layout](tia_core_layout.png)
+
+## Application circuit
+
+```
+                               vdd, 1.62 V to 1.98 V
+                                        │
+                    ┌───────────────────┴───────────────────┐
+      ┌─────────────┤ iin                               out ├──────► ADC input, ≤ 10 pF
+      │ cathode     │                                       │
+     ─┴─            │                fourel            vmid ├──┬───► ADC reference, ≤ 10 pF
+     ▲▲▲ photodiode │                                       │  │
+     ─┬─ ≤ 20 pF    │                                       │ ─┴─
+      │ anode       │                                       │ ─┬─ Cmid, 10 pF to 1 nF
+      │   20 kHz ──►┤ clk                                   │  │
+      │             └───────────────────┬───────────────────┘  │
+      │                                 │ vss                  │
+  ════╧═════════════════════════════════╧══════════════════════╧═════ vss
+  substrate taps ring the photodiode and are tied to the channel's vss
+```
+
+The photodiode's cathode is wired to `iin` with at most 1 pF of wire, and its anode is the p-substrate under it. That substrate must be held at the channel's own `vss` by a ring of substrate taps around the photodiode, tied to `vss` at the channel. Any voltage between the substrate under the photodiode and the channel's `vss` reaches `iin` through the photodiode's capacitance and is demodulated like signal. Its sensitivity at 20 kHz and 100 kHz is measured by the recorded ground run (`make ground`), which gives the bounce allowed for 1 nA of error.
+
+`vmid` needs at least 10 pF to `vss` and may carry up to 1 nF, placed at the pin and returned to the channel's `vss`. The ADC reads `out` against `vmid`, each through at most 10 pF of sampling capacitance, and samples `vmid` at most once per reference period. The 20 kHz reference clock drives both `clk` and the light source, so that `clk` is high while the light is on and within the clock requirements above. The channel needs no other component.
 
 ## Application notes
 
@@ -134,6 +187,8 @@ The output follows cos(θ − φ), where θ is the delay of `clk` behind the lig
 ### Ambient light
 
 The band-pass removes the DC of ambient light, but the TIA must carry it. The stated ambient limit is 5 µA of DC photocurrent. The `ambient` bench adds 5 µA to a 100 nA signal and compares the output with a dark run of the same signal. At the three corners and the six crossings (`make ambient`, recorded in doc/crossings.md) the output moves by at most −0.22 %, the TIA input leaves its dark point by 1 mV only beyond 5.71 µA, and the TIA output keeps at least 321 mV from the supply at 5 µA. Above the limit the TIA saturates and the output no longer measures the signal.
+
+Ambient light also brings the photodiode's shot noise. With 1 µA and 5 µA of ambient and 100 nA of signal, the 0.1 Hz to 10 Hz input noise reads 4.60 and 6.93 pA rms at tt, 4.88 and 7.28 pA rms at ss_cold and 5.86 and 8.62 pA rms at ff_hot, against 3.71, 3.98 and 4.84 pA rms in the dark (model bench, figures noise_1ua_pa, noise_5ua_pa and noise_pa). The curve of input noise against ambient light gives the levels between.
 
 ### vmid loading and sampling
 
