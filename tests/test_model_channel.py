@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy.special import zeta
 
 from model.channel import Channel
 from model.stages import Tia
@@ -93,6 +94,33 @@ def test_white_front_noise_folds_over_the_odd_harmonics():
     assert channel.output_noise() == pytest.approx(expected, rel=1e-3)
 
 
+DECADES = np.logspace(-3, 8, 12)
+
+
+def odd_zeta(power):
+    """Sum of k**-power over odd k, (1 - 2**-power) zeta(power)."""
+    return (1 - 2.0 ** -power) * zeta(power)
+
+
+@pytest.mark.parametrize("slope", [1, 2])
+def test_front_noise_falling_as_a_power_of_frequency_folds_to_its_sum(slope):
+    # density 1 uV/rtHz at 20 kHz falling as f**-slope, given only at whole decades:
+    # each odd harmonic k brings (8 / pi^2 k^2) (1e-6 k**-slope)^2
+    quiet = white(1e-15)
+    front = (DECADES, 1e-6 * (DECADES / 20e3) ** -slope)
+    channel = ideal_channel(noise={"front": front, "inv": quiet, "lpf": quiet})
+    folded = 8 / np.pi ** 2 * 1e-12 * odd_zeta(2 + 2 * slope)
+    assert channel.output_noise() == pytest.approx(np.sqrt(folded * 4 * 9.9), rel=1e-4)
+
+
+def test_low_pass_flicker_integrates_to_its_logarithm():
+    # 3 uV/rtHz at 1 Hz with a 1/f power density, given only at whole decades
+    quiet = white(1e-15)
+    flicker = (DECADES, 3e-6 / np.sqrt(DECADES))
+    channel = ideal_channel(noise={"front": quiet, "inv": quiet, "lpf": flicker})
+    assert channel.output_noise() == pytest.approx(np.sqrt(9e-12 * np.log(100)), rel=1e-4)
+
+
 def test_inverter_floor_counts_for_its_half_and_the_low_pass_adds_its_own():
     quiet = white(1e-15)
     channel = ideal_channel(noise={"front": quiet, "inv": white(2e-6), "lpf": white(3e-6)})
@@ -125,3 +153,45 @@ def test_missing_inverter_band_fails():
 def test_phase_lag_of_an_ideal_chain_is_zero():
     assert ideal_channel().phase_lag() == pytest.approx(0.0, abs=1e-3)
 
+
+
+ELECTRON = 1.602176634e-19
+
+
+def quiet_channel(bpf=-10.0):
+    quiet = white(1e-15)
+    return ideal_channel(bpf=bpf, noise={"front": quiet, "inv": quiet, "lpf": quiet})
+
+
+def test_shot_noise_of_a_photocurrent_reads_pi_over_two_root_2qib():
+    # square-wave detection referred to the peak: (pi/2) sqrt(2 q I B), the odd harmonics
+    # below 1e7 Hz holding all but 0.2 % of the folded power
+    harmonics = np.arange(1, 200, 2)
+    share = np.sum(8 / (np.pi * harmonics) ** 2)
+    expected = np.pi / 2 * np.sqrt(2 * ELECTRON * 5e-6 * 9.9 * share)
+    assert quiet_channel().input_noise(photocurrent=5e-6) == pytest.approx(expected, rel=3e-3)
+    assert quiet_channel().input_noise(photocurrent=1.25e-6) == pytest.approx(expected / 2, rel=3e-3)
+
+
+def test_shot_noise_adds_in_power_to_the_dark_noise():
+    quiet = white(1e-15)
+    channel = ideal_channel(noise={"front": quiet, "inv": quiet, "lpf": white(3e-6)})
+    dark = channel.input_noise()
+    shot = quiet_channel().input_noise(photocurrent=2e-6)
+    assert channel.input_noise(photocurrent=2e-6) == pytest.approx(np.hypot(dark, shot), rel=1e-6)
+
+
+def test_shot_noise_follows_the_front_end_at_each_harmonic():
+    channel = quiet_channel(bpf=bandpass(-10.0))
+    harmonics = np.arange(1, 200, 2)
+    x = harmonics.astype(float)
+    weight = np.abs((1j * x / 0.8) / (1 - x ** 2 + 1j * x / 0.8)) ** 2
+    folded = np.sum(8 / (np.pi * harmonics) ** 2 * weight) * 2 * ELECTRON * 1e-6 * (100e3 * 10) ** 2
+    gain = channel.dc_output(100e-9) / 100e-9
+    expected = np.sqrt(folded * 4 * 9.9) / gain
+    assert channel.input_noise(photocurrent=1e-6) == pytest.approx(expected, rel=3e-3)
+
+
+def test_negative_photocurrent_is_refused():
+    with pytest.raises(ValueError):
+        quiet_channel().output_noise(photocurrent=-1e-6)
