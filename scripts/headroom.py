@@ -91,16 +91,22 @@ def op_deck(devices):
 
 
 def full_deck(devices):
-    saves = " ".join(f"{parameter(p, m, 'vds')} {parameter(p, m, 'vdsat')}" for p, _, _, m in devices)
+    """The full-scale deck. The device saves follow the reset, which drops them, and a parameter left
+    unsaved would read as its last value alone, so every margin is taken only from a full vector."""
+    saves = [f"save {parameter(p, m, 'vds')} {parameter(p, m, 'vdsat')}" for p, _, _, m in devices]
     lines = ["channel at 500 nA peak, least saturation margin of each transistor over the last period",
              ".include benches/fourel_fixture.inc", ".control", "set num_threads=1",
-             f"save v(out) v(vmid) {saves}", "alterparam ipk=500n", "reset",
+             "alterparam ipk=500n", "reset", "save v(out) v(vmid)", *saves,
              "tran 20n 4m 3.95m 100n",
-             "let peak = vecmax(v(out) - v(vmid))",
+             "let points = length(v(out))",
+             "let peak = 1e3*vecmax(v(out) - v(vmid))",
              "echo \"out_peak_mv = $&peak\""]
     for path, _, _, model in devices:
         vds, vdsat = parameter(path, model, "vds"), parameter(path, model, "vdsat")
-        lines += [f"let margin = 1e3*vecmin(abs({vds}) - abs({vdsat}))", f"echo \"{figure_name(path)} = $&margin\""]
+        lines += ["let margin = -1e6",
+                  f"if length({vds}) = points and length({vdsat}) = points and points gt 100",
+                  f"  let margin = 1e3*vecmin(abs({vds}) - abs({vdsat}))", "end",
+                  f"echo \"{figure_name(path)} = $&margin\""]
     return "\n".join(lines + [".endc", ".end", ""])
 
 

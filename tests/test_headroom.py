@@ -102,3 +102,13 @@ def test_no_logs_fails(tmp_path):
 def test_channel_cells_all_have_roles():
     for _, cell, device, _ in headroom.transistors(area.read_subcircuits()):
         headroom.role(cell, device)
+
+
+def test_full_scale_deck_saves_after_its_reset_and_guards_short_vectors(cells):
+    lines = headroom.full_deck(headroom.transistors(cells)).splitlines()
+    reset = lines.index("reset")
+    saves = [k for k, line in enumerate(lines) if line.startswith("save @m.")]
+    assert len(saves) == 3 and min(saves) > reset
+    assert lines.index("tran 20n 4m 3.95m 100n") > max(saves)
+    assert sum(line.startswith("if length(") for line in lines) == 3
+    assert lines.count("let margin = -1e6") == 3
