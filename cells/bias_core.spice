@@ -5,12 +5,24 @@
 * lvt pmos mirror, since a standard pfet diode leaves too little at 1.62 V and -40 C
 xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2a vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2b vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2c vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2d vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs ns vss vss sky130_fd_pr__res_high_po w=2 l=240
+* the nmos pair and every sink are one 2/3 unit, so that each ratio is a count of units
+* diode of three units against twelve
+xmn1a vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1b vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1c vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2a vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2b vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2c vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2d vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2e vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2f vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2g vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2h vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2i vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2j vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2k vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2l vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs ns vss vss sky130_fd_pr__res_high_po w=2.85 l=348
 
 * start-up
 * weak pull-up keeps st high until vbn rises, then mst is off
@@ -21,49 +33,119 @@ xmspb st vss sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 
 xmsn st vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmst vbp st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* current sinks, scaled by width against the 4 um of mn1
-xmot ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmor ibr vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmob ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmod ibd vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmol ibl vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* current sinks, ratios to the diode current at tt
+* tia core, 18 units, 6.22 times
+xmota ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmotb ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmotc ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmotd ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmote ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmotf ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmotg ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoth ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoti ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmotj ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmotk ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmotl ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmotm ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmotn ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoto ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmotp ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmotq ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmotr ibt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vmid buffer, 5 units, 1.73 times
+xmora ibr vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmorb ibr vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmorc ibr vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmord ibr vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmore ibr vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* band-pass, 9 units, 3.09 times
+xmoba ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmobb ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmobc ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmobd ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmobe ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmobf ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmobg ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmobh ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmobi ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* demodulator, 5 units, 1.73 times
+xmoda ibd vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmodb ibd vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmodc ibd vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmodd ibd vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmode ibd vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* low-pass, 5 units, 1.73 times
+xmola ibl vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmolb ibl vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmolc ibl vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmold ibl vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmole ibl vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mid-rail divider
 * 0.46 of the supply rather than half, for output headroom at 1.62 V
-xrd1 vdd vdiv vss sky130_fd_pr__res_high_po w=0.35 l=6500
-xrd2 vdiv vss vss sky130_fd_pr__res_high_po w=0.35 l=5540
+xrd1 vdd vdiv vss sky130_fd_pr__res_high_po w=0.35 l=650
+xrd2 vdiv vss vss sky130_fd_pr__res_high_po w=0.35 l=554
 
-* two-pole filter, 3 MOhm of divider into 66 pF, then 12 MOhm into 15 pF
-* two poles at 370 to 590 Hz rather than one below 150 Hz, so vmid recovers
-* from a supply step within about 1 ms and 20 khz is still cut by 52 dB
-* mos gate for a fifth of the mim area, since the node sits well above vt
-xcf1 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf2 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf3 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf4 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf5 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf6 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf7 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf8 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcf9 vss vdiv vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xrl vdiv vmidr vss sky130_fd_pr__res_high_po w=0.35 l=12040
+* two-pole filter, 2.6 MOhm into 59 pF, then 7.8 MOhm into 29 pF
+* two poles at about 330 to 530 Hz rather than one below 150 Hz, so vmid recovers
+* from a supply step within about 1 ms and 20 khz is still cut by 53 dB
+* the divider itself stays at 1.2 MOhm, since its resistance would cost four
+* times its share of the first pole
+* mos gate, since the nodes sit well above vt
+xrf vdiv vfil vss sky130_fd_pr__res_high_po w=0.35 l=2287
+xcf1 vss vfil vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf2 vss vfil vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf3 vss vfil vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf4 vss vfil vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf5 vss vfil vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf6 vss vfil vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf7 vss vfil vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcf8 vss vfil vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xrl vfil vmidr vss sky130_fd_pr__res_high_po w=0.35 l=7788
 xcr1 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xcr2 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcr3 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcr4 vss vmidr vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* vmid decoupling, 102 pF of gate
+* vmid decoupling, 100 pF of gate and mim
 * without it a 10 pF adc sample pulls vmid down by 0.38 V behind the isolating resistor
+* the mim units stand over the gates of the filter
 xcm1 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xcm2 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xcm3 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xcm4 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xcm5 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xcm6 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcm7 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcm8 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcm9 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcm10 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcm11 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcm12 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcm13 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcm14 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcma1 vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcma2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcma3 vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcma4 vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcma5 vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcma6 vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcma7 vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcma8 vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcma9 vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcma10 vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcma11 vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcma12 vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcma13 vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmb1 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb2 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb3 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb4 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb5 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb6 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb7 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb8 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb9 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb10 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb11 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb12 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb13 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb14 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb15 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb16 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb17 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmb18 vmid vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
 .ends bias_core
