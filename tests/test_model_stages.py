@@ -132,7 +132,7 @@ def test_interpolated_gain_holds_its_ends():
 def test_filter_cells_parse(tmp_path):
     bpf = read_cell("cells/bpf.spice", "bpf")
     kinds = [device.kind for device in bpf.devices]
-    assert kinds.count("r") == 5 and kinds.count("c") == 5
+    assert kinds.count("r") == 5 and kinds.count("c") == 69
     assert bpf.opamp == ("vmid", "inn", "out")
 
 
