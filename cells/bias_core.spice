@@ -88,10 +88,10 @@ xrd1 vdd vdiv vss sky130_fd_pr__res_high_po w=0.35 l=650
 xrd2 vdiv vss vss sky130_fd_pr__res_high_po w=0.35 l=554
 
 * two-pole filter, 2.6 MOhm into 59 pF, then 7.8 MOhm into 29 pF
-* two poles at about 330 to 530 Hz rather than one below 150 Hz, so vmid recovers
+* -3 dB at about 330 to 530 Hz with two poles rather than one below 150 Hz, so vmid recovers
 * from a supply step within about 1 ms and 20 khz is still cut by 53 dB
-* the divider itself stays at 1.2 MOhm, since its resistance would cost four
-* times its share of the first pole
+* the divider draws 1.5 uA and leaves the first pole to a strip of its own,
+* since resistance in the divider costs four times its share of that pole
 * mos gate, since the nodes sit well above vt
 xrf vdiv vfil vss sky130_fd_pr__res_high_po w=0.35 l=2287
 xcf1 vss vfil vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
