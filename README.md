@@ -50,14 +50,14 @@ Rows not built, and rows missed at some corner, stand in `signoff/pending` with 
 
 | cell | file | contents |
 |---|---|---|
-| bias_core | cells/bias_core.spice | beta multiplier with a res_high_po source resistor, start-up, five current sinks, vmid divider at 0.46 of the supply with a two-pole filter (-3 dB near 460 Hz), 102 pF of gate on vmid |
+| bias_core | cells/bias_core.spice | beta multiplier with a res_high_po source resistor, start-up, five current sinks, vmid divider at 0.46 of the supply with a two-pole filter (-3 dB near 410 Hz), 100 pF of gate and stacked MIM on vmid; the pair and sinks are one repeated unit |
 | opamp | cells/opamp.spice | two-stage Miller op-amp, nfet_01v8_lvt input pair, for the vmid buffer and the band-pass |
 | opamp_chop | cells/opamp_chop.spice | the same two-stage op-amp with its input gates and mirror chopped, for the demodulator inverter |
 | opamp_lp | cells/opamp_lp.spice | low-offset op-amp for the low-pass, large weak-inversion pair and a mirror-fed output stage |
 | tia_core | cells/tia_core.spice, layout/tia_core.tcl | TIA op-amp, RF of 100 kΩ (four res_high_po strips, 2.85 µm wide) and CF of 4 pF (four MIM units); drawn |
 | demod_sw | cells/demod_sw.spice | non-overlapping clock driver, divide-by-two chopper clock and two lvt transmission gates |
 | bias | cells/bias.spice | bias_core and the vmid buffer behind a 429 Ω isolating resistor |
-| bpf | cells/bpf.spice | inverting multiple-feedback band-pass, 18 kHz, Q 0.78, centre gain 10.7 |
+| bpf | cells/bpf.spice | inverting multiple-feedback band-pass, 18 kHz, Q 0.81, centre gain 10.8, MIM units on two stacked layers |
 | demod | cells/demod.spice | chopped unity inverter and demod_sw |
 | lpf | cells/lpf.spice | inverting multiple-feedback low-pass, gain −2, 500 Hz, Q 0.71 |
 | fourel | cells/fourel.spice | the channel, ports `iin clk out vmid vdd vss` |

@@ -37,3 +37,5 @@ These runs were made before the low-noise low-pass, whose 439 pF shunt capacitor
 ## Stated load
 
 The buffer is run from 10 pF to 1 nF on vmid besides the channel's own blocks, and `vmid_kick` is run at 10 pF and at 1 nF. The slow path loses margin as the load grows (72.3 degrees at 1 nF at ss_cold), and no larger load was run, so 1 nF is the stated maximum.
+
+The 102 pF of gate on vmid later became 100 pF of gate and stacked MIM units, for area. With it and the wider op-amp pair, `loops` reads 57.7, 54.3 and 62.9 degrees for vmid_phase_margin and 74.7, 72.3 and 76.6 degrees for vmid_max_load at tt, ss_cold and ff_hot, and `vmid_kick` reads 0.45, 0.56 and 0.74 nA (extracted TIA core, other blocks schematic).
