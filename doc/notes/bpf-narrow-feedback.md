@@ -10,7 +10,7 @@ Raising R2 by 4.5 % won back 0.25 dB at tt but lowered the centre and lost more 
 
 ## Loop margin
 
-The band-pass loop gain has a plateau of 3 to 5 dB between 5 and 50 MHz, set by the first stage's transconductance times the nulling resistor, and it crosses 0 dB where the op-amp's phase falls fast. A few tenths of a dB of plateau move the crossing far enough to change the margin by 10 to 20 degrees. The wider input pair (see the note "Op-amp tail headroom") raised the transconductance by 16 %, and with the band-pass as it was `loops` read 47.4 degrees at ff_hot against 60.3 before (schematic op-amp, extracted TIA core, as every `loops` figure here).
+Above a few MHz the band-pass loop gain falls only slowly, from about 8 dB at 5 MHz to 3 to 5 dB at 20 to 50 MHz, a plateau set by the first stage's transconductance times the nulling resistor, and it crosses 0 dB where the op-amp's phase falls fast. A few tenths of a dB of plateau move the crossing far enough to change the margin by 10 to 20 degrees. The wider input pair (see the note "Op-amp tail headroom") raised the transconductance by 16 %, and with the band-pass as it was `loops` read 47.4 degrees at ff_hot against 60.3 before (schematic op-amp, extracted TIA core, as every `loops` figure here).
 
 A nulling resistor of 13 kOhm instead of 15 kOhm gave the band-pass 77.0 and 60.5 degrees at ss_cold and ff_hot, but the vmid follower, which needs that resistor for phase lead near its own crossover, fell to 52.8 degrees at ss_cold. With the narrow R2 added, the same op-amp gave the band-pass only 49.2 degrees at tt. The nulling resistor therefore stays at 15 kOhm, and 3.4 pF (two units of 28.9 um) from the summing node to vss lowers the high-frequency feedback factor instead. At the summing node it leaves the band-pass response unchanged. `loops` now reads 78.2, 87.6 and 68.4 degrees on the band-pass at tt, ss_cold and ff_hot, and 57.7, 54.3 and 62.9 degrees on the follower.
 
