@@ -38,7 +38,7 @@ The inverter resistors are 0.69 um strips of 422.9 um (200 kOhm). Their body cap
 
 ## Rows after the resize
 
-Each figure is one `signoff sim signoff/fourel.toml BENCH --corner NAME --samples 0` run on the resized cells, with the drawn TIA core extracted and every other block schematic, except `startup` and `vmid_settle`, which hold no TIA core. The figures before are those of the sign-off run given in the README.
+Each figure is one `signoff sim signoff/fourel.toml BENCH --corner NAME --samples 0` run on the resized cells (`--samples 30` for `offset`), with the drawn TIA core extracted and every other block schematic, except `startup` and `vmid_settle`, which hold no TIA core. The figures before are those of the sign-off run given in the README.
 
 | row | bench | tt | ss_cold | ff_hot | before, tt / ss_cold / ff_hot |
 |---|---|---|---|---|---|
@@ -61,5 +61,6 @@ Each figure is one `signoff sim signoff/fourel.toml BENCH --corner NAME --sample
 | model_agreement (%) | model | 0.25 | | | 0.25 |
 | model_dc_output (dB) | model | +0.40 | | | +0.37 |
 | model_noise (pA) | model | 3.57 | 3.86 | 4.76 | 3.71 / 3.98 / 4.84 |
+| output_offset, 30 samples at 3 sigma (nA) | offset | -1.45 to +1.65 | | | -1.64 to +1.73 |
 
 The supply current rises by 12 uA at tt. A `channel` run with the new op-amps and passives on the former bias core read 309 uA, so about 8 uA comes with the bias core, whose sinks run up to 4 % above their former currents, which every op-amp multiplies, and whose divider draws 1.35 uA more. The sampled_ripple row, added since that sign-off run, reads 10.5, 14.3 and 12.5 nA against 1 nA on these cells and 10.5 nA at tt on the cells before (`ripple` on the main line's tree), so its miss lies in the low-pass output stage and not in these blocks.
