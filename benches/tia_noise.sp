@@ -40,7 +40,7 @@ end
 * the core's own devices are renumbered on its extraction, so they are not read by name
 let silent = 0
 * a name that is not found leaves the zeros below, so a renamed resistor counts as silent
-foreach r xf.xr1 xf.xr2a xf.xr2b xf.xr2c xf.xr2d xf.xop.xrz xb.xriso xb.xrfb xb.xbuf.xrz xb.xcore.xrs xb.xcore.xrd1 xb.xcore.xrd2 xb.xcore.xrl
+foreach r xf.xr1 xf.xr2a xf.xr2b xf.xr2c xf.xr2d xf.xop.xrz xb.xriso xb.xrfb xb.xbuf.xrz xb.xcore.xrs xb.xcore.xrd1 xb.xcore.xrd2 xb.xcore.xrf xb.xcore.xrl
   let body = 0*unitvec(2)
   let head = 0*unitvec(2)
   let body = onoise_r.{$r}.rbody_thermal

@@ -12,7 +12,7 @@ DECK = "benches/tia_noise.sp"
 STANDIN = {"benches/tia_fixture.inc": "tia_noise_standin.inc"}
 FAIL = 1e6
 THERMAL = 4 * 1.380649e-23 * 300.15
-NAMED = 13
+NAMED = 14
 
 
 def expected_pa(rf=100e3, cf=4e-12, rn=24e3, rpiece=10e3, lift=10.0):

@@ -32,7 +32,8 @@ xrz a b piece
 xrs a c1 piece
 xrd1 c1 c2 piece
 xrd2 c2 c3 piece
-xrl c3 b piece
+xrf c3 c4 piece
+xrl c4 b piece
 .ends core
 
 .subckt bias vmid vdd top
