@@ -1,21 +1,31 @@
 # Low-pass loop margin and Q
 
-At high frequency the feedback capacitor of the low-pass gives unity feedback while the op-amp drives 10 pF, and the loop had 44 to 51 degrees. A bare 27 pF capacitor at the summing node made it worse (40 degrees), because through the feedback capacitor it loads the output. A 4 kOhm resistor in series with that 27 pF gives phase lead near crossover instead, and the margin rose to 78 to 88 degrees with the shared op-amp. With the low-pass op-amp of its own and the 120/12 pair, `loops` read 65.4, 65.3 and 66.9 degrees at tt, ss_cold and ff_hot (schematic). The filter response is unchanged because the summing node is a virtual ground.
+At high frequency the feedback capacitor c2 gives the low-pass loop a feedback factor near one, with the op-amp's 600/20 input pair and 10 pF of ADC load on out. The loop is compensated inside `opamp_lp` by a Miller capacitor of 29 pF (16 units of 30 um) from out to o1 through a 25 kohm zero resistor. It crosses between 129 kHz and 143 kHz, where the big pair's phase lag is still small.
 
-## Large input pair
-
-For the channel's noise row the resistors went down to 1.5, 3 and 1 MOhm, c2 went up to 75 pF and the op-amp's pair grew to 600/20 (see the low-pass noise note). The pair runs in weak inversion at 1.35 uA with about 49 pF of gate capacitance, so its transit frequency lies near the loop crossover and its charge lags the drain current there. Junction areas play no part, since setting them to zero moved the op-amp's phase at 300 kHz by less than a degree. With a 400/20 pair and the old 3.8 kOhm and 27 pF lead network the loop crossed at 230 kHz with 23 degrees.
-
-The lead capacitor now also holds the feedback factor down. Scratch loop runs of the low-pass alone with the 400/20 pair at tt (Tian probe as in `loops`, schematic) gave:
-
-| lead capacitor | 2.3 kOhm | 4.6 kOhm | 6.8 kOhm | 10.3 kOhm |
+| figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| 125 pF (250 um side) | 49.9 | 55.7 | 59.2 | 59.7 |
-| 180 pF (300 um side) | 59.0 | 66.0 | 69.5 | 67.2 |
-| 245 pF (350 um side) | 66.9 | | | |
+| lpf_phase_margin | 64.0 deg | 56.4 deg | 70.2 deg | `loops` |
+| crossover | 140 kHz | 143 kHz | 129 kHz | scratch loop run |
+| gain margin | 8.7 dB | 7.6 dB | 9.5 dB | scratch loop run |
+| gain margin, earlier op-amp with its lead network | 7.0 dB | 6.3 dB | 7.3 dB | scratch loop run |
 
-The cell uses 180 pF and 6.8 kOhm with the 600/20 pair. The loop crosses near 125 kHz in the scratch run, and `loops` reads 61.8, 58.4 and 65.5 degrees at tt, ss_cold and ff_hot (schematic). A larger resistor lets the lead zero fall past crossover and the margin drops again.
+`loops` is `signoff sim signoff/fourel.toml loops` at each corner (extracted TIA core, schematic elsewhere). The scratch loop run is the low-pass alone behind the real bias block with a Tian probe between out and fb, read with the bench's own margin include (schematic). It gives the same phase margin as `loops` within 0.1 degree.
+
+The zero resistor trades phase margin against gain margin, because above the zero the loop gain flattens until the output pole and the mirror pole turn it through -180 degrees near 0.8 MHz. Scratch loop runs with the present cells and 16 units:
+
+| zero resistor | phase margin, tt / ss_cold / ff_hot | gain margin, tt / ss_cold / ff_hot |
+|---|---|---|
+| 20 kohm, without the inp resistor | 65.7 / 58.7 / 71.3 deg | 8.8 / 7.6 / 9.7 dB |
+| 30 kohm, without the inp resistor | 75.6 / 66.9 / 82.3 deg | 5.1 / 5.0 / 5.5 dB |
+| 20 kohm, with 10 kohm ahead of inp | 58.9 / 52.3 / 64.3 deg | 9.9 / 8.0 / 11.2 dB |
+| 25 kohm, with 10 kohm ahead of inp | 64.0 / 56.4 / 70.3 deg | 8.7 / 7.6 / 9.5 dB |
+
+The resistor ahead of inp (doc/notes/lpf-vmid-kick.md) takes about 6 degrees at each corner. With a quarter of the Miller capacitor (the planted fault) the margin reads -22.5, -40.4 and -9.5 degrees (`loops` on a patched copy of the tree).
+
+## Without a lead network
+
+The earlier op-amp took its gate drive for the output pmos from o1 through two mirrors, and its loop needed 6.8 kohm and 180 pF from the summing node to vss to hold the feedback factor down and give phase lead near 125 kHz. Without that network it crossed at 323 kHz with -6 degrees (scratch loop run at tt). The present op-amp's output device is driven from o1 directly, so the second pole lies higher, and the loop is stable without the network. The network also raised the noise gain at 100 kHz, which would now carry vmid's ripple to out.
 
 ## Q
 
-About 10 pF of body capacitance on each 4 MOhm resistor had raised Q from 0.71 to 0.77, and the capacitors were trimmed then from 220 pF and 27 pF to 202 pF and 29 pF. With 1.5, 3 and 1 MOhm the ideal values are 450 pF and 75 pF. The shorter resistors carry less body capacitance, and c1 at 439 pF with c2 at 75 pF gives 498 Hz and Q 0.714 at tt (scratch .ac of the low-pass alone, schematic), the same as before.
+With 1.725, 3.45 and 1.15 Mohm, c1 of 386 pF of gate capacitance and c2 of 35 MIM units (63.6 pF), the low-pass has f0 = 506 Hz and Q = 0.714 at tt (scratch .ac of the low-pass alone, schematic; f0 where the phase is -90 degrees, Q the gain there against DC). With 36 units it read 500 Hz and Q 0.704. c1 does not follow the kit's cap corners while c2 does, so Q moves to 0.758 at ss_cold and 0.674 at ff_hot (doc/notes/lpf-mos-capacitor.md).
