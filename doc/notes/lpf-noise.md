@@ -4,67 +4,40 @@ Below 10 Hz the low-pass adds the white noise of its three resistors and the fli
 
 ## Contributions
 
-The figures below come from scratch .noise runs of the low-pass alone, wired as in the model's block deck (driven from vmid through 1 kOhm, 10 pF load, schematic), and are output densities in uV/rtHz.
+The figures below are the output noise integrated over 0.1 to 10 Hz, from scratch .noise runs of the low-pass alone wired as in the model's block deck (driven from vmid through 1 kOhm, 10 pF load, real bias block, schematic). ngspice lists each transistor's share, and the resistors' share is what the transistors leave of the total.
 
-| source | before, 1 Hz | before, 10 Hz | now, 1 Hz | now, 10 Hz |
-|---|---|---|---|---|
-| r3, summing-node resistor (white) | 0.77 | 0.77 | 0.39 | 0.39 |
-| r1, input resistor (white) | 0.36 | 0.36 | 0.32 | 0.32 |
-| r2, feedback resistor (white) | 0.26 | 0.26 | 0.22 | 0.22 |
-| input pair m1 and m2 (flicker, each) | 1.11 | 0.28 | 0.36 | 0.09 |
-| loads m3 and m4 (flicker, each) | 0.35 | 0.13 | 0.31 | 0.12 |
-| output mirror m8 and m9 (flicker, each) | 0.27 | 0.10 | 0.07 | 0.03 |
-| tail mt (flicker) | 0.22 | 0.08 | 0.23 | 0.09 |
-| total | 1.93 | 1.01 | 0.92 | 0.61 |
+| source | tt (uV rms) | ff_hot (uV rms) |
+|---|---|---|
+| resistors of the filter and the bias block | 1.85 | 2.36 |
+| input pair xm1 and xm2, each | 0.81 | 0.91 |
+| loads xm3 and xm4, each | 0.69 | 0.70 to 0.74 |
+| bias core and vmid buffer devices, largest | 0.21 | 0.27 |
+| xmb3, cascodes, tail and output stage, each | 0.15 or less | 0.20 or less |
+| total | 2.42 | 2.92 |
 
-Before the change the pair's flicker and r3 were most of the noise. At ff_hot every resistor is about 20 % larger and 100 K warmer, so the white part weighs more there, and ff_hot binds the row.
+The white noise of the three resistors at the output is 4kT (4 r1 + r2 + 9 r3). With r2 = 2 r1 this is 3 times the sum r2 + r3 + r2 r3 / r1. That sum also fixes c2 for a given f0 and Q, so a quieter network needs a larger c2 in the same proportion, and for a given noise the shunt capacitor c1 is smallest with r3 at two thirds of r1. The values are 1.725, 3.45 and 1.15 Mohm, 1.15 times the earlier 1.5, 3 and 1 Mohm, which shrank c1 and c2 by the same factor for the area budget (doc/notes/lpf-area.md). At ff_hot every resistor is about 20 % larger and 100 K warmer, so the white part weighs more there, and ff_hot binds the row.
 
-The white noise of the three resistors at the output is 4kT (4 r1 + r2 + 9 r3). With r2 = 2 r1 this is 3 times the sum r2 + r3 + r2 r3 / r1. That sum also fixes c2 for a given f0 and Q, so a quieter network needs a larger c2 in the same proportion. For a given noise the shunt capacitor c1 is smallest with r3 at two thirds of r1. The values are now 1.5, 3 and 1 MOhm against 2, 4 and 4 MOhm, which cuts the white noise power by 2.7.
-
-The flicker noise of the weak-inversion pair falls with its gate area. A 600/20 nfet_01v8_lvt pair gives about a tenth of the flicker power of the 120/12 pair. The pfet_01v8_lvt has a third to a quarter of the nfet's flicker for the same area, but a pmos pair needs nmos loads, and a 10/20 nmos load has ten to twenty times the flicker power of the pmos load at the same current (scratch .noise runs of single devices at 1.35 uA, tt). The loads are already at the longest length the models allow (20 um). The output mirror m8 and m9 moved from 4/2 to 16/8, which keeps its gate voltage and removes most of its share.
-
-## Loop margin
-
-The large pair brings a large gate capacitance to the summing node. The 400/20 pair has 33 pF at 35 uS, a transit frequency near 170 kHz, and with the loop crossing at 230 kHz its charge lag took the margin to 23 degrees. The larger c2 also raised the feedback factor. A lead network of 6.8 kOhm and 180 pF now loads the summing node, which lowers the feedback factor and gives phase lead near crossover. The 600/20 pair with that network reads 61.8, 58.4 and 65.5 degrees (`loops`, tt, ss_cold, ff_hot). The low-pass loop note has the details.
+The flicker noise of the weak-inversion pair falls with its gate area. A 600/20 nfet_01v8_lvt pair gives about a tenth of the flicker power of a 120/12 pair. The pfet_01v8_lvt has a third to a quarter of the nfet's flicker for the same area, but a pmos pair cannot work at vmid on 1.62 V, and nmos loads have ten to twenty times the flicker power of the pmos loads at the same current (scratch .noise runs of single devices at 1.35 uA, tt). The loads are at the longest length the models allow (20 um). The nmos cascodes and the output stage add almost nothing, since they follow the first stage's gain.
 
 ## Results
 
-Each part alone, referred to the input by the model's own gain, was taken from the block runs of the model bench at each corner (extracted TIA core, schematic elsewhere):
+The model bench adds the low-pass's output noise, referred to the input by the model's own gain, to the front end and the inverter. The low-pass share below is the scratch total above divided by that gain.
 
-| corner | front end folded (pA) | inverter floor (pA) | low-pass (pA) | channel gain (mV/nA) | model_noise (pA) |
-|---|---|---|---|---|---|
-| tt | 3.24 | 0.31 | 1.78 | 1.328 | 3.71 |
-| ss_cold | 3.34 | 0.39 | 2.12 | 1.000 | 3.98 |
-| ff_hot | 4.12 | 0.43 | 2.50 | 1.128 | 4.84 |
+| corner | low-pass share (pA) | channel gain (mV/nA) | model_noise (pA) | model_noise before (pA) |
+|---|---|---|---|---|
+| tt | 1.82 | 1.328 | 3.73 | 3.71 |
+| ss_cold | 2.12 | 1.000 | 3.98 | 3.98 |
+| ff_hot | 2.59 | 1.128 | 4.88 | 4.84 |
 
-The row holds at ff_hot with 3 % to spare. The front end alone is 4.14 pA there, which leaves the low-pass at most 2.80 pA. A further 0.1 pA from the low-pass would cost about 150 pF more of c1, c2 and lead capacitance, because every step in resistor noise scales c2 and with it the capacitance that holds the feedback factor down.
-
-The device area of the low-pass grew from about 0.38 mm2 to 0.51 mm2:
-
-| part | before (um2) | now (um2) |
-|---|---|---|
-| capacitors c1, c2 and cn | 129 000 | 347 000 |
-| resistors r1, r2 and r3 | 250 000 | 137 000 |
-| input pair | 2 900 | 24 000 |
+model_noise is `signoff sim signoff/fourel.toml model` at each corner (extracted TIA core, schematic elsewhere), with the model reading the gate capacitors and stacked MIM units of the new cells. The row holds at ff_hot with 2 % to spare. Raising every low-pass resistance by k adds about 3.7 (k - 1) pA2 at ff_hot, so the 1.15 used here was estimated at 0.55 pA2 of the 1.57 pA2 that was left, and the model reads 0.42 pA2 more.
 
 ## Attempts
 
-| attempt | change | model_noise tt (pA) | ss_cold (pA) | ff_hot (pA) | other rows checked | cause of the miss |
-|---|---|---|---|---|---|---|
-| 1 | pair doubled from 60/12 to 120/12 (attempt 4 of the output offset note), with 2, 4 and 4 MOhm and 202 and 29 pF | 4.80 | 5.42 | 6.36 | output_offset -1.69 to +2.37 nA | flicker of the pair and white noise of r3, each about a third of the power at tt |
-| 2 | 1.5, 3 and 1 MOhm with 455 pF and 75 pF, pair 400/20, m8 and m9 16/8, lead network unchanged (3.8 kOhm and 27 pF) | 3.76 | 4.07 | 4.90 | lpf_phase_margin 23.1 degrees at tt and 27.9 at ff_hot | the pair's charge lag at the 230 kHz crossover and the larger feedback factor through 75 pF |
-| 3 | as 2 with pair 600/20, c1 trimmed to 439 pF, lead network 6.8 kOhm and 180 pF | 3.71 | 3.98 | 4.84 | see below | met |
+| attempt | change | model_noise tt (pA) | ss_cold (pA) | ff_hot (pA) | cause of the miss |
+|---|---|---|---|---|---|
+| 1 | pair doubled from 60/12 to 120/12, with 2, 4 and 4 Mohm and 202 and 29 pF | 4.80 | 5.42 | 6.36 | flicker of the pair and white noise of r3, each about a third of the power at tt |
+| 2 | 1.5, 3 and 1 Mohm with 455 pF and 75 pF, pair 400/20, lead network of 3.8 kOhm and 27 pF | 3.76 | 4.07 | 4.90 | met, but lpf_phase_margin read 23.1 degrees at tt and 27.9 at ff_hot |
+| 3 | as 2 with pair 600/20, c1 439 pF, lead network 6.8 kOhm and 180 pF | 3.71 | 3.98 | 4.84 | met |
+| 4 | the present cells: every resistor 1.15 times, c1 as gate capacitance, new op-amp (doc/notes/lpf-supply-rejection.md) | 3.73 | 3.98 | 4.88 | met |
 
-The model figures are from `signoff sim signoff/fourel.toml model --corner tt,ss_cold,ff_hot`. Attempt 2 missed only the loop margin, read by `loops` at tt and ff_hot. For attempt 3 the other rows read as follows (schematic):
-
-| row | bench | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| lpf_phase_margin | loops | 61.8 | 58.4 | 65.5 |
-| vmid_phase_margin | loops | | 64.0 (worst) | |
-| full_scale | fullscale | | -0.02 % | -0.32 % |
-| dc_output | channel | +0.35 dB | -2.12 dB | -1.03 dB |
-| supply_current | channel | 305 uA | | |
-| model_agreement | model | 0.25 % | | |
-| output_offset, 3 sigma of 30 samples | offset | -1.06 to +1.49 nA | | |
-
-At the six crossings of the crossings record (Crossings and ambient light) `loops` reads 54.8 to 69.4 degrees for the low-pass, against 62.1 to 75.3 before, with the lowest at ff_hot_lowv_lopass (`signoff sim sweeps/crossings.toml loops`, schematic). The model bench is not part of the crossing runs, so model_noise has not been read there. The low-pass response is 498 Hz and Q 0.714 at tt (scratch .ac of the low-pass alone), as before. The planted fault with the quarter-size Miller capacitor still takes the low-pass margin below zero at every corner (scratch loop run of the low-pass alone).
+The figures of attempts 1 to 3 are from the same model bench on the cells of the time.

@@ -8,12 +8,8 @@ Magic's device generators draw cap_mim_m3_1 at most 30 um on a side and res_high
 | bpf | xca1 to xca4, coupling capacitor | four of 115 x 115 | about 59 units of 30 x 30 |
 | bpf | xcb, feedback capacitor | 58 x 58 | four units of 29 x 29 |
 | demod | xcin, xcf | 32 x 32 | 30 x 30 with the difference in a small unit, or both 30 x 30 |
-| lpf | xc1a to xc1i, shunt capacitor | nine of 156.2 x 156.2 | about 243 units of 30 x 30 |
-| lpf | xc2, feedback capacitor | 194 x 194 | about 42 units of 30 x 30 |
-| lpf | xcn, phase-lead capacitor | 300 x 300 | about 100 units of 30 x 30 |
 | opamp | xrz, nulling resistor | w 1, l 45 | w 1.41, l 63 |
 | opamp | xcc, Miller capacitor | 32 x 32 | two units of 22.6 x 22.6 |
 | opamp_chop | xcc, Miller capacitor | 32 x 32 | two units of 22.6 x 22.6 |
-| opamp_lp | xcc, Miller capacitor | 80 x 80 | about seven units of 30 x 30 |
 
 This list was made by reading every res_high_po and cap_mim_m3_1 instance in cells/ against the two rules above. No cell other than tia_core has been drawn, so their transistors have not been checked against the generators' finger and guard-ring rules.
