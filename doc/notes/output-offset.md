@@ -22,7 +22,7 @@ Chopping removes only the offset of the devices ahead of the chopper. What the s
 | input noise at 10 Hz (.noise) | 0.085 uV/rtHz | 0.084 uV/rtHz | 0.093 uV/rtHz |
 | open-loop gain | 73.1 dB | 72.0 dB | 72.8 dB |
 
-The same follower deck reads a sigma(Vos) of 0.24 mV for the 120/12 pair, so the loads now carry most of the offset. Through the noise gain of 3 and the channel gain of 1.273 mV/nA, 0.25 uV/rtHz is 0.58 pA/rtHz at the input at 1 Hz, and about 1.2 pA rms in 0.1 to 10 Hz if the noise is 1/f. The noise figures are estimates from .noise of the op-amp alone. The chopper moves the inverter's flicker noise to 10 kHz and its odd harmonics, so none of it is counted here. ngspice has no periodic noise analysis, so that part is not simulated.
+The same follower deck reads a sigma(Vos) of 0.24 mV for the 120/12 pair, so the loads now carry most of the offset. These figures are for the op-amp before its redesign for supply rejection. The present op-amp keeps the same pair and loads ahead of its gain and adds nmos cascodes, which hold both pair drains at one voltage, so its systematic offset at the low-pass output stays at -0.04, +0.50 and -0.64 mV at tt, ss_cold and ff_hot (scratch operating point of the low-pass alone, schematic). Through the noise gain of 3 and the channel gain of 1.273 mV/nA, 0.25 uV/rtHz is 0.58 pA/rtHz at the input at 1 Hz, and about 1.2 pA rms in 0.1 to 10 Hz if the noise is 1/f. The noise figures are estimates from .noise of the op-amp alone. The chopper moves the inverter's flicker noise to 10 kHz and its odd harmonics, so none of it is counted here. ngspice has no periodic noise analysis, so that part is not simulated.
 
 ## Attempts
 
@@ -33,11 +33,12 @@ The same follower deck reads a sigma(Vos) of 0.24 mV for the 120/12 pair, so the
 | 3 | divider of clocked inverters, inverter output device at the loads' length | -2.23 to +2.92 nA, 30 samples (mean +0.34 nA, sigma 0.86 nA) | met |
 | 4 | low-pass pair doubled to 120/12 for flicker noise | -1.69 to +2.37 nA, 30 samples (mean +0.34 nA, sigma 0.68 nA) | met; the low-pass offset is most of what is left |
 | 5 | low-pass pair 600/20, output mirror 16/8 and new filter values for the channel noise row (see the low-pass noise note) | -1.06 to +1.49 nA, 30 samples (mean +0.21 nA, sigma 0.43 nA) | met |
+| 6 | low-pass op-amp with nmos cascodes on the pair and an nmos output stage for supply rejection, resistors 1.15 times (doc/notes/lpf-supply-rejection.md) | -1.39 to +1.25 nA, 30 samples (mean -0.07 nA, sigma 0.44 nA) | met |
 
-Attempt 5 is the present design. In it the 30 samples read -0.65 nA to +1.25 nA and the measured gain 1.320 to 1.327 mV/nA (`signoff sim signoff/fourel.toml offset --corner tt --samples 30`, schematic). Attempt 4 was made for the 0.1 to 10 Hz noise figure: with the 60/12 pair the op-amp's noise at 1 Hz was 0.83 uV/rtHz at tt and 0.91 uV/rtHz at ff_hot, which with the front end's 3.4 pA rms would have put the channel near 5.4 pA rms. In attempt 4 the 30 samples read -0.96 nA to +1.68 nA and the measured gain 1.322 to 1.327 mV/nA (`signoff sim signoff/fourel.toml offset --corner tt --samples 30`, schematic).
+Attempt 6 is the present design. Its 30 samples read -1.07 nA to +0.85 nA and the measured gain 1.318 to 1.325 mV/nA (`signoff sim signoff/fourel.toml offset --corner tt --samples 30`, extracted TIA core, schematic elsewhere). In attempt 5 the 30 samples read -0.65 nA to +1.25 nA and the measured gain 1.320 to 1.327 mV/nA (`signoff sim signoff/fourel.toml offset --corner tt --samples 30`, schematic). Attempt 4 was made for the 0.1 to 10 Hz noise figure: with the 60/12 pair the op-amp's noise at 1 Hz was 0.83 uV/rtHz at tt and 0.91 uV/rtHz at ff_hot, which with the front end's 3.4 pA rms would have put the channel near 5.4 pA rms. In attempt 4 the 30 samples read -0.96 nA to +1.68 nA and the measured gain 1.322 to 1.327 mV/nA (`signoff sim signoff/fourel.toml offset --corner tt --samples 30`, schematic).
 
 ## Low-pass noise in the channel
 
-The low-pass is held by the channel's noise row model_noise, at most 5 pA rms in 0.1 to 10 Hz referred to the input. The model adds the low-pass's own .noise at its output, with its megohm resistors and the op-amp's flicker, to the folded front end and the inverter's white floor. The model reads 3.71, 3.98 and 4.84 pA rms at tt, ss_cold and ff_hot (`signoff sim signoff/fourel.toml model`, extracted TIA core, schematic elsewhere), and the low-pass noise note gives each part.
+The low-pass is held by the channel's noise row model_noise, at most 5 pA rms in 0.1 to 10 Hz referred to the input. The model adds the low-pass's own .noise at its output, with its megohm resistors and the op-amp's flicker, to the folded front end and the inverter's white floor. The model reads 3.73, 3.98 and 4.88 pA rms at tt, ss_cold and ff_hot (`signoff sim signoff/fourel.toml model`, extracted TIA core, schematic elsewhere), and the low-pass noise note gives each part.
 
-At full scale on the highest-gain crossing (tt, res high, cap low, 1.62 V, -40 C) the output reaches 1.480 V and the low-pass output devices keep 70 mV of saturation margin (scratch run with the 60/12 pair, reading Vds - Vdsat of the output pmos over the transient).
+At full scale on the highest-gain crossing (tt, res high, cap low, 1.62 V, -40 C) the output reaches 1.48 V and the low-pass output pmos keeps 65 mV of saturation margin (`make headroom`, schematic).
