@@ -20,7 +20,7 @@ The pmos source sits at the top of the swing. In weak inversion its saturation v
 | xm6a to xm6f | output, pmos | 796 | 778 | 65 |
 | xm7 | output, nmos | 488 | 459 | 1264 |
 
-Every device meets its need. The nmos output device keeps 459 mV or more with out at vmid, the lowest output the channel makes in the dark, and more at full scale. The input pair is not judged by the table. Its drains sit 132 mV above the tail at ss_cold, against a saturation voltage of 33 mV (scratch operating point of the low-pass alone).
+Every device meets its need. The nmos output device keeps 459 mV or more with out at vmid, the lowest output the channel makes in the dark, and more at full scale. At the same crossing the fullscale bench reads full_scale -0.03 % and sampled_fullscale 0.06 nA (`signoff sim sweeps/crossings.toml fullscale`, extracted TIA core, schematic elsewhere). The input pair is not judged by the table. Its drains sit 132 mV above the tail at ss_cold, against a saturation voltage of 33 mV (scratch operating point of the low-pass alone).
 
 ## Earlier stage
 

@@ -19,6 +19,8 @@ The scratch figure is the 100 kHz component of out - vmid for 20 mV peak on vdd,
 
 The bench figures are from `signoff sim signoff/fourel.toml ripple` at each corner (extracted TIA core, schematic elsewhere). The sampled figure is the averaged error plus the ripple left at the worst instant, so most of it is the front end's averaged error. That error rose by 0.02 nA to 0.03 nA with the new low-pass.
 
+At the crossing ss_hot_lowv_hipass, which CI does not run, sampled_ripple reads 0.85 nA and supply_ripple 0.55 nA (`signoff sim sweeps/crossings.toml ripple`, same netlists).
+
 What is left at 100 kHz comes mostly from vmid itself, which carries about 1.1 % of the supply ripple. out can follow vmid only as far as the loop gain at 100 kHz allows, and the loop crosses at 129 kHz to 143 kHz. With vmid and the bias current from ideal sources the scratch figure falls to 0.11 mV, 0.12 mV and 0.11 mV, and with only vmid ideal it reads 0.17 mV, 0.28 mV and 0.13 mV.
 
 ## Attempts
