@@ -32,12 +32,14 @@ ROLES = {
     "opamp_chop": [(r"xs", "switch"), (r"xmb", "mirror"), (r"xmt$", "tail"), (r"xm[12]$", "pair"),
                    (r"xm[34]$", "mirror"), (r"xm[67]", "output")],
     "opamp_lp": [(r"xmb", "mirror"), (r"xmt$", "tail"), (r"xm[12]$", "pair"), (r"xm[34]$", "mirror"),
-                 (r"xm(5|8|9|10)", "mirror"), (r"xm[67]", "output")],
+                 (r"xm5[ab]$|xm9c$", "cascode"), (r"xm(9|10)$", "mirror"), (r"xm[67]", "output")],
     "tia_core": [(r"xmb", "mirror"), (r"xmt$", "tail"), (r"xm[12]$", "pair"), (r"xm[34]$", "mirror"),
                  (r"xm[67]", "output")],
     "demod_sw": [(r"x", "switch")],
 }
 JUDGED = ("tail", "mirror", "output")
+# listed with their margins but held to no figure
+LISTED = JUDGED + ("cascode",)
 
 
 class HeadroomError(RuntimeError):
@@ -169,18 +171,22 @@ def write_table(devices, nominal_runs, sample_runs, full_runs):
     misses = []
     for path, cell, device, _ in devices:
         kind = role(cell, device)
-        if kind not in JUDGED:
+        if kind not in LISTED:
             continue
         first = nominal[path][0]
         least = min(op[path] + nominal[path])
         at_full = min(full[path])
-        need = LIMITS[kind]
-        judged = at_full if kind == "output" else least
-        met = "yes" if judged >= need else "no"
+        if kind in JUDGED:
+            need = LIMITS[kind]
+            judged = at_full if kind == "output" else least
+            met = "yes" if judged >= need else "no"
+            need_text = f"{need:.0f}"
+        else:
+            met, need_text = "", ""
         if met == "no":
             misses.append(path)
         lines.append(f"| {path.removeprefix('xdut.')} | {cell} | {kind} | {first:.0f} | {least:.0f} | {at_full:.0f} "
-                     f"| {need:.0f} | {met} |")
+                     f"| {need_text} | {met} |")
     return lines, misses
 
 
@@ -192,7 +198,7 @@ def main(argv=None):
         devices = transistors(subcircuits)
         for _, cell, device, _ in devices:
             role(cell, device)
-        judged = [d for d in devices if role(d[1], d[2]) in JUDGED]
+        judged = [d for d in devices if role(d[1], d[2]) in LISTED]
         OUT.mkdir(parents=True, exist_ok=True)
         (OUT / "headroom_op.sp").write_text(op_deck(judged))
         (OUT / "headroom_full.sp").write_text(full_deck(judged))
@@ -210,8 +216,8 @@ def main(argv=None):
           f"{SAMPLES} mismatch samples, and the least over the last reference period of the 500 nA peak run "
           f"at the crossing {FULL_CORNER}, where the output is highest. Tails and mirrors need "
           f"{LIMITS['tail']:.0f} mV at {OP_CORNER} and output devices {LIMITS['output']:.0f} mV at full scale. "
-          "Diode-connected devices show their gate voltage less vdsat. Switches, start-up devices, input pairs "
-          "and MOS capacitors are left out.\n")
+          "Diode-connected devices show their gate voltage less vdsat. Cascodes are listed but held to no figure. "
+          "Switches, start-up devices, input pairs and MOS capacitors are left out.\n")
     print("\n".join(lines))
     print()
     print("Below their need: " + (", ".join(m.removeprefix("xdut.") for m in misses) if misses else "none") + ".")
