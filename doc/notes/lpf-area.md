@@ -16,4 +16,4 @@ The low-pass block is `lpf` with its op-amp `opamp_lp`. Its estimate by the proj
 
 The MIM units stand over the gate capacitors, so the capacitor share is the largest of the three kinds, 57 044 um2 of MOS capacitors against 26 916 um2 of cap_mim_m3_1 and 28 000 um2 of cap_mim_m3_2. The block total is 1.3 x (33 546 + 18 505 + 57 044) = 141 824 um2.
 
-Three changes made the difference. The shunt capacitor moved from MIM to gate capacitance (doc/notes/lpf-mos-capacitor.md). The resistors moved from 2.85 um to 0.69 um strips and rose by 1.15 times, which shrank c1 and c2 by the same factor. The 180 pF phase-lead network is gone, because the new op-amp's loop no longer needs it (doc/notes/lpf-loop-and-q.md). The input pair is now the second largest part, and it is held at 600/20 by its flicker noise (doc/notes/lpf-noise.md).
+Three changes made the difference. The shunt capacitor moved from MIM to gate capacitance (note Low-pass shunt capacitor as gate capacitance). The resistors moved from 2.85 um to 0.69 um strips and rose by 1.15 times, which shrank c1 and c2 by the same factor. The 180 pF phase-lead network is gone, because the new op-amp's loop no longer needs it (note Low-pass loop margin and Q). The input pair is now the second largest part, and it is held at 600/20 by its flicker noise (note Low-pass noise in 0.1 to 10 Hz).

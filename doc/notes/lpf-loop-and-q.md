@@ -20,7 +20,7 @@ The zero resistor trades phase margin against gain margin, because above the zer
 | 20 kohm, with 10 kohm ahead of inp | 58.9 / 52.3 / 64.3 deg | 9.9 / 8.0 / 11.2 dB |
 | 25 kohm, with 10 kohm ahead of inp | 64.0 / 56.4 / 70.3 deg | 8.7 / 7.6 / 9.5 dB |
 
-The resistor ahead of inp (doc/notes/lpf-vmid-kick.md) takes about 6 degrees at each corner. At the seven crossings of sweeps/crossings.toml, `loops` reads 56.3 to 68.2 degrees, the lowest at tt_hot_highv_lopass, against 54.8 to 69.4 degrees at the six crossings run before (`signoff sim sweeps/crossings.toml loops`, extracted TIA core, schematic elsewhere). With a quarter of the Miller capacitor (the planted fault) the margin reads -22.5, -40.4 and -9.5 degrees (`loops` on a patched copy of the tree).
+The resistor ahead of inp (note Low-pass op-amp load on vmid during the ADC kick) takes about 6 degrees at each corner. At the seven crossings of sweeps/crossings.toml, `loops` reads 56.3 to 68.2 degrees, the lowest at tt_hot_highv_lopass, against 54.8 to 69.4 degrees at the six crossings run before (`signoff sim sweeps/crossings.toml loops`, extracted TIA core, schematic elsewhere). With a quarter of the Miller capacitor (the planted fault) the margin reads -22.5, -40.4 and -9.5 degrees (`loops` on a patched copy of the tree).
 
 ## Without a lead network
 
@@ -28,4 +28,4 @@ The earlier op-amp took its gate drive for the output pmos from o1 through two m
 
 ## Q
 
-With 1.725, 3.45 and 1.15 Mohm, c1 of 386 pF of gate capacitance and c2 of 35 MIM units (63.6 pF), the low-pass has f0 = 506 Hz and Q = 0.714 at tt (scratch .ac of the low-pass alone, schematic; f0 where the phase is -90 degrees, Q the gain there against DC). With 36 units it read 500 Hz and Q 0.704. c1 does not follow the kit's cap corners while c2 does, so Q moves to 0.758 at ss_cold and 0.674 at ff_hot (doc/notes/lpf-mos-capacitor.md).
+With 1.725, 3.45 and 1.15 Mohm, c1 of 386 pF of gate capacitance and c2 of 35 MIM units (63.6 pF), the low-pass has f0 = 506 Hz and Q = 0.714 at tt (scratch .ac of the low-pass alone, schematic; f0 where the phase is -90 degrees, Q the gain there against DC). With 36 units it read 500 Hz and Q 0.704. c1 does not follow the kit's cap corners while c2 does, so Q moves to 0.758 at ss_cold and 0.674 at ff_hot (note Low-pass shunt capacitor as gate capacitance).

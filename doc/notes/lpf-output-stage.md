@@ -2,7 +2,7 @@
 
 `opamp_lp` is a two-stage op-amp. The first stage is the 600/20 nfet_01v8_lvt pair with nmos cascodes on both drains and pfet_01v8_lvt mirror loads of 10/20, and its output o1 drives the gate of an nmos common source, xm7 (nfet_01v8, 3/2). Six pfet_01v8_lvt devices of 120/6 in weak inversion source a constant 26 uA into out, mirrored from xm10 and an nmos sink from the bias. The Miller capacitor goes from out to o1 through a 25 kohm zero resistor.
 
-The output device is an nmos so that the Miller capacitor refers out to vss above the dominant pole, and a supply ripple stays off out (doc/notes/lpf-supply-rejection.md). o1 then rests at the gate voltage xm7 needs for 26 uA, about 0.95 V at every corner, while the diode node of the loads moves from 0.68 V at ss_cold to 1.31 V at ff_hot. The cascodes hold both pair drains at one voltage regardless, so the pair stays balanced and its systematic offset small. Their gate is a diode matched to them, 67 kohm above the tail, which sets the pair's drains 0.13 V above the tail at ss_cold and 0.25 V at ff_hot. xm7 is small so that its gate, and o1 with it, sits high enough for the cascode on the o1 side to stay saturated at ff_hot.
+The output device is an nmos so that the Miller capacitor refers out to vss above the dominant pole, and a supply ripple stays off out (note Low-pass supply rejection at 100 kHz). o1 then rests at the gate voltage xm7 needs for 26 uA, about 0.95 V at every corner, while the diode node of the loads moves from 0.68 V at ss_cold to 1.31 V at ff_hot. The cascodes hold both pair drains at one voltage regardless, so the pair stays balanced and its systematic offset small. Their gate is a diode matched to them, 67 kohm above the tail, which sets the pair's drains 0.13 V above the tail at ss_cold and 0.25 V at ff_hot. xm7 is small so that its gate, and o1 with it, sits high enough for the cascode on the o1 side to stay saturated at ff_hot.
 
 The pmos source sits at the top of the swing. In weak inversion its saturation voltage is about 4 kT/q, so it keeps its margin at out = 1.48 V on 1.62 V. The whole op-amp draws about 40 uA at tt.
 

@@ -34,7 +34,7 @@ Each row is the scratch .ac figure above at tt, ss_cold and ff_hot, with other f
 | 3 | mirror-loaded pair straight into an nmos common source | 0.63, 0.64, 0.73 mV | o1 rests at the output gate's level and the diode node at the loads' gate level, so the pair's drains differ by up to 0.6 V; output offset -4.6, +2.0, -11.5 mV, and the bias core's noise reached the output through the unbalance (3.37, 3.17, 4.39 uV) |
 | 4 | nmos cascodes on both pair drains, cascode gate above the tail | 1.10, 1.20, 1.12 mV | offset and noise back to the earlier figures, but the bias core's sink current follows the ripple, and through the mirror of the output current source it reached out |
 | 5 | as 4 with 1 Mohm and 10 pF ahead of the nmos bias gates | 0.40, 0.39, 0.43 mV | the output pmos source's own output conductance, and its nmos mirror's, passed the ripple as a current into out |
-| 6 | as 5 with the output source 120/6 instead of 40/2 and its mirror cascoded | 0.27, 0.26, 0.29 mV | met, but vmid_adc_load rose to 1.06 nA at ff_hot (doc/notes/lpf-vmid-kick.md) |
+| 6 | as 5 with the output source 120/6 instead of 40/2 and its mirror cascoded | 0.27, 0.26, 0.29 mV | met, but vmid_adc_load rose to 1.06 nA at ff_hot (note Low-pass op-amp load on vmid during the ADC kick) |
 | 7 | as 6 with a stiffer cascode gate, 10 kohm ahead of the inp gate and a 25 kohm zero | 0.25, 0.31, 0.26 mV | met; the present design |
 
 In attempt 3 the output device was 8/2. A smaller device raises o1 and lowers the offset at ff_hot, but its lower transconductance gave up supply rejection and margin (4/2 read 1.06 mV and 56 degrees at tt against 0.63 mV and 62 degrees for 8/2).

@@ -6,4 +6,4 @@ The divider now sets vmid at 0.46 of the supply (0.745 V at 1.62 V). The band-pa
 
 On a scratch run of the channel at 500 nA on that crossing, the band-pass output devices keep 128 mV (pmos) and 89 mV (nmos) of saturation margin and the inverter's 160 mV and 102 mV. The low-pass output pmos keeps only 9 mV at 1.479 V, so the low-pass op-amp needs an output stage of its own.
 
-The present output stage of `opamp_lp` keeps 65 mV at that point (doc/notes/lpf-output-stage.md).
+The present output stage of `opamp_lp` keeps 65 mV at that point (note Low-pass output stage).

@@ -33,7 +33,7 @@ The same follower deck reads a sigma(Vos) of 0.24 mV for the 120/12 pair, so the
 | 3 | divider of clocked inverters, inverter output device at the loads' length | -2.23 to +2.92 nA, 30 samples (mean +0.34 nA, sigma 0.86 nA) | met |
 | 4 | low-pass pair doubled to 120/12 for flicker noise | -1.69 to +2.37 nA, 30 samples (mean +0.34 nA, sigma 0.68 nA) | met; the low-pass offset is most of what is left |
 | 5 | low-pass pair 600/20, output mirror 16/8 and new filter values for the channel noise row (see the low-pass noise note) | -1.06 to +1.49 nA, 30 samples (mean +0.21 nA, sigma 0.43 nA) | met |
-| 6 | low-pass op-amp with nmos cascodes on the pair and an nmos output stage for supply rejection, resistors 1.15 times (doc/notes/lpf-supply-rejection.md) | -1.39 to +1.25 nA, 30 samples (mean -0.07 nA, sigma 0.44 nA) | met |
+| 6 | low-pass op-amp with nmos cascodes on the pair and an nmos output stage for supply rejection, resistors 1.15 times (note Low-pass supply rejection at 100 kHz) | -1.39 to +1.25 nA, 30 samples (mean -0.07 nA, sigma 0.44 nA) | met |
 
 Attempt 6 is the present design. Its 30 samples read -1.07 nA to +0.85 nA and the measured gain 1.318 to 1.325 mV/nA (`signoff sim signoff/fourel.toml offset --corner tt --samples 30`, extracted TIA core, schematic elsewhere). In attempt 5 the 30 samples read -0.65 nA to +1.25 nA and the measured gain 1.320 to 1.327 mV/nA (`signoff sim signoff/fourel.toml offset --corner tt --samples 30`, schematic). Attempt 4 was made for the 0.1 to 10 Hz noise figure: with the 60/12 pair the op-amp's noise at 1 Hz was 0.83 uV/rtHz at tt and 0.91 uV/rtHz at ff_hot, which with the front end's 3.4 pA rms would have put the channel near 5.4 pA rms. In attempt 4 the 30 samples read -0.96 nA to +1.68 nA and the measured gain 1.322 to 1.327 mV/nA (`signoff sim signoff/fourel.toml offset --corner tt --samples 30`, schematic).
 
