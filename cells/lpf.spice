@@ -22,9 +22,9 @@ xr2f n2e na vss sky130_fd_pr__res_high_po w=0.69 l=1219.8
 xr3a na n3a vss sky130_fd_pr__res_high_po w=0.69 l=1219.8
 xr3b n3a inn vss sky130_fd_pr__res_high_po w=0.69 l=1219.8
 
-* c1, 385 pF of nfet_01v8_lvt gate to vss
+* c1, 386 pF of nfet_01v8_lvt gate to vss
 * na rests at vmid (0.75 V to 0.91 V), where the gate is in inversion and its capacitance
-* moves less than 2 % (note Low-pass shunt capacitor as gate capacitance). A gate to vmid would sit at zero bias.
+* moves less than 2 %. A gate to vmid would sit at zero bias.
 xc1a vss na vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=20 nf=2 ad=29.0 as=58.0 pd=200.58 ps=401.16
 xc1b vss na vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=20 nf=2 ad=29.0 as=58.0 pd=200.58 ps=401.16
 xc1c vss na vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=20 nf=2 ad=29.0 as=58.0 pd=200.58 ps=401.16
