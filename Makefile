@@ -7,6 +7,8 @@ CROSSING_BENCHES := tia_ac tia_noise tia_loop tia_dev loops channel fullscale ri
 GROUND_SWEEPS := sweeps/ground.toml
 MODEL_SWEEPS := sweeps/model.toml
 MODEL_CORNERS := tt,ss_cold,ff_hot
+# cores for the sweeps outside CI
+JOBS ?= $(shell nproc)
 CLOCK_SWEEPS := sweeps/clock.toml
 
 .PHONY: setup sim test layout layout-png check crossings ambient ground headroom model-records clock area clean
@@ -40,23 +42,23 @@ check: test layout
 
 # sweeps too long for CI, recorded in doc/
 crossings: setup layout
-	signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings; \
+	signoff sim -j $(JOBS) $(SWEEPS) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings; \
 	python3 scripts/record_sweep.py build/crossings/spec/values.csv $(CROSSINGS) $(SWEEPS) > build/crossings/record.md
 	cat build/crossings/record.md
 
 ambient: setup layout
-	signoff sim $(SWEEPS) ambient --corner tt,ss_cold,ff_hot,$(CROSSINGS) --samples 0 --out build/ambient; \
+	signoff sim -j $(JOBS) $(SWEEPS) ambient --corner tt,ss_cold,ff_hot,$(CROSSINGS) --samples 0 --out build/ambient; \
 	python3 scripts/record_sweep.py build/ambient/spec/values.csv tt,ss_cold,ff_hot,$(CROSSINGS) $(SWEEPS) > build/ambient/record.md
 	cat build/ambient/record.md
 
 ground: setup layout
-	signoff sim $(GROUND_SWEEPS) ground --corner tt,ss_cold,ff_hot --samples 0 --out build/ground; \
+	signoff sim -j $(JOBS) $(GROUND_SWEEPS) ground --corner tt,ss_cold,ff_hot --samples 0 --out build/ground; \
 	python3 scripts/record_sweep.py build/ground/spec/values.csv tt,ss_cold,ff_hot $(GROUND_SWEEPS) > build/ground/record.md
 	cat build/ground/record.md
 
 model-records: setup layout
 	rm -rf build/model && mkdir -p build/model
-	signoff sim $(MODEL_SWEEPS) model_records --corner $(MODEL_CORNERS) --samples 0 --out build/model-records; \
+	signoff sim -j $(JOBS) $(MODEL_SWEEPS) model_records --corner $(MODEL_CORNERS) --samples 0 --out build/model-records; \
 	python3 scripts/record_sweep.py build/model-records/spec/values.csv $(MODEL_CORNERS) $(MODEL_SWEEPS) > build/model/record.md; \
 	python3 scripts/model_record.py build/model $(MODEL_CORNERS) >> build/model/record.md
 	cat build/model/record.md
@@ -74,7 +76,7 @@ area: setup layout
 
 # doc/clock.md is written here whole, from the sweep's values
 clock: setup layout
-	signoff sim $(CLOCK_SWEEPS) clock --corner $(MODEL_CORNERS) --samples 0 --out build/clock; \
+	signoff sim -j $(JOBS) $(CLOCK_SWEEPS) clock --corner $(MODEL_CORNERS) --samples 0 --out build/clock; \
 	python3 scripts/record_sweep.py build/clock/spec/values.csv $(MODEL_CORNERS) $(CLOCK_SWEEPS) > build/clock/record.md
 	{ echo "# Clock sweep"; echo; \
 	  echo "Written by \`make clock\` from \`signoff sim $(CLOCK_SWEEPS) clock\` at $(MODEL_CORNERS) through scripts/record_sweep.py."; \
