@@ -33,4 +33,4 @@ The table gives |vds| - |vdsat| in mV. The ss_cold columns are scripts/headroom.
 
 The bias core's pair and sinks keep at least 603 mV and the op-amps' bias mirrors at least 597 mV in the same ss_cold samples. The drawn TIA core's tail keeps 96 mV nominal and 79 mV on the worst of the five samples, below the 100 mV needed, and cannot change without redrawing the core.
 
-scripts/headroom.py also prints a full-scale column, but in its transient, which saves from 3.95 ms, ngspice kept a single point of each device's vds and vdsat (a check of its deck gave vectors of length 1 against 557 for the node voltages), so that column repeats one point rather than the least over the period. The full-scale figures above come from a transient that saves from its start.
+scripts/headroom.py first read its full-scale column wrongly. Its deck saved the device parameters before the `reset` that starts the run, which drops such saves, so ngspice kept one point of each device's vds and vdsat (vectors of length 1 against 557 for the node voltages) and the column repeated that point. The saves now follow the reset and a margin is read only from a full vector, and the column agrees with the transient above (band-pass m6 118 mV and m7 97 mV at tt_cold_lowv_maxgain in doc/headroom.md, `make headroom`).

@@ -32,7 +32,7 @@ With 429 ohm and 102 pF the `loops` bench reads these margins (schematic). The f
 | 470 pF | 74.9 | 81.3 | 74.1 | 79.8 | 78.5 | 82.4 |
 | 1 nF | 87.5 | 74.7 | 87.4 | 72.3 | 90.7 | 76.6 |
 
-These runs were made before the low-noise low-pass, whose 439 pF shunt capacitor returns to vmid (doc/notes/lpf-noise.md). With it in place the sign-off run reads vmid_phase_margin 55.4, 53.5 and 59.5 degrees and vmid_max_load 74.5, 72.0 and 76.4 degrees at tt, ss_cold and ff_hot (`make check`, `loops`).
+These runs were made before the low-noise low-pass, whose 439 pF shunt capacitor returned to vmid (doc/notes/lpf-noise.md). With it in place the sign-off run read vmid_phase_margin 55.4, 53.5 and 59.5 degrees and vmid_max_load 74.5, 72.0 and 76.4 degrees at tt, ss_cold and ff_hot (`make check`, `loops`). The compact low-pass returns its shunt capacitor to vss as gate capacitance, so vmid no longer carries it. The figures of this revision are in the README's results table.
 
 ## Stated load
 
