@@ -11,7 +11,7 @@ Fourel is an optical lock-in receiver channel for SKY130 with 1.8 V devices. It 
 
 ## Results
 
-Every channel figure below comes from one run of `make check` (`signoff run signoff/fourel.toml` and `signoff run signoff/tia_core.toml`) on a clean clone, with the circuits, benches and model of this revision, and each row names the bench that made it. Rows marked extracted were simulated on the drawn TIA core's capacitance extraction with every other block as its schematic, the rest on the schematics with the wiring estimate below. An empty cell is a corner that the row does not bind. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, low passives) and ff_hot (ff, 1.98 V, 125 °C, high passives). The same rows at six crossings of these ranges, and the ambient-light runs, are in doc/crossings.md.
+Every channel figure below comes from one run of `make check` (`signoff run signoff/fourel.toml` and `signoff run signoff/tia_core.toml`) on a clean clone, with the circuits, benches and model of this revision, and each row names the bench that made it. Rows marked extracted were simulated on the drawn TIA core's capacitance extraction with every other block as its schematic, the rest on the schematics with the wiring estimate below. An empty cell is a corner that the row does not bind. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, low passives) and ff_hot (ff, 1.98 V, 125 °C, high passives). The same rows at seven crossings of these ranges, and the ambient-light runs, are in doc/crossings.md.
 
 | row | limit | bench | netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -53,18 +53,35 @@ Rows not built, and rows missed at some corner, stand in `signoff/pending` with 
 | bias_core | cells/bias_core.spice | beta multiplier with a res_high_po source resistor, start-up, five current sinks, vmid divider at 0.46 of the supply with a two-pole filter (-3 dB near 410 Hz), 100 pF of gate and stacked MIM on vmid; the pair and sinks are one repeated unit |
 | opamp | cells/opamp.spice | two-stage Miller op-amp, nfet_01v8_lvt input pair, for the vmid buffer and the band-pass |
 | opamp_chop | cells/opamp_chop.spice | the same two-stage op-amp with its input gates and mirror chopped, for the demodulator inverter |
-| opamp_lp | cells/opamp_lp.spice | low-offset op-amp for the low-pass, large weak-inversion pair and a mirror-fed output stage |
+| opamp_lp | cells/opamp_lp.spice | low-offset op-amp for the low-pass, large weak-inversion cascoded pair, nmos common-source output with a weak-inversion pmos source, Miller capacitor referred to vss for supply rejection |
 | tia_core | cells/tia_core.spice, layout/tia_core.tcl | TIA op-amp, RF of 100 kΩ (four res_high_po strips, 2.85 µm wide) and CF of 4 pF (four MIM units); drawn |
 | demod_sw | cells/demod_sw.spice | non-overlapping clock driver, divide-by-two chopper clock and two lvt transmission gates |
 | bias | cells/bias.spice | bias_core and the vmid buffer behind a 429 Ω isolating resistor |
 | bpf | cells/bpf.spice | inverting multiple-feedback band-pass, 18 kHz, Q 0.81, centre gain 10.8, MIM units on two stacked layers |
 | demod | cells/demod.spice | chopped unity inverter and demod_sw |
-| lpf | cells/lpf.spice | inverting multiple-feedback low-pass, gain −2, 500 Hz, Q 0.71 |
+| lpf | cells/lpf.spice | inverting multiple-feedback low-pass, gain −2, 506 Hz, Q 0.71 at tt, eleven 575 kΩ strips 0.69 µm wide, shunt capacitor of nfet_01v8_lvt gate to vss, feedback capacitor of MIM on two stacked layers |
 | fourel | cells/fourel.spice | the channel, ports `iin clk out vmid vdd vss` |
 
 Every feedback amplifier brings out its op-amp output and the far end of its feedback network as two ports, which the level above joins. The loop benches break that joint with a Tian probe. The vmid buffer has a second, inner loop through its isolating resistor, which `loops` opens with a second probe. The design review and its cover are in doc/design_review.rst, and design failures met on the way are in doc/notes/.
 
-The TIA core is drawn from the kit's Magic device generators by layout/tia_core.tcl (`make layout` writes build/gds/tia_core.gds). It measures 81.6 µm by 225.1 µm (tia_core.area_um2 = 18374), with the input pair in common centroid between dummies, the mirror interdigitated, RF as four strips between dummy strips and CF and Cc as parallel MIM units. doc/tia_core_layout.png is drawn from the GDS by scripts/plot_layout.py (`make layout-png`). The other cells are still schematics, and doc/notes/undrawable-sizes.md lists their devices that the generators cannot draw yet.
+The TIA core is drawn from the kit's Magic device generators by layout/tia_core.tcl (`make layout` writes build/gds/tia_core.gds). It measures 81.6 µm by 225.1 µm (tia_core.area_um2 = 18374), with the input pair in common centroid between dummies, the mirror interdigitated, RF as four strips between dummy strips and CF and Cc as parallel MIM units. doc/tia_core_layout.png is drawn from the GDS by scripts/plot_layout.py (`make layout-png`). The other cells are still schematics, sized so that the generators can draw every device.
+
+## Area
+
+The table below is generated by scripts/area.py (`make area`) and copied unchanged. An undrawn block is estimated as 1.3 times the sum of its device footprints at the pitch that the kit's Magic generators draw (MIM units with their spacing, resistor strips with their heads, transistors with their diffusion and fingers). Within a block, cap_mim_m3_2 units stand over cap_mim_m3_1 units and both over MOS capacitors, so the capacitor footprint is the largest of the three. The drawn TIA core takes its extracted area from its own sign-off (tia_core.area_um2), and the channel adds 15 % for the wiring between blocks. Note that the same rule gives 0.0119 mm² for the TIA core's devices against its drawn 0.0184 mm², so a drawn block can come out larger than its estimate.
+
+| block | source | area (mm2) | budget (mm2) | within |
+|---|---|---|---|---|
+| tia_core | drawn, sign-off | 0.0184 |  |  |
+| bias | estimate | 0.0440 | 0.05 | yes |
+| bpf | estimate | 0.0546 | 0.08 | yes |
+| demod | estimate | 0.0059 | 0.01 | yes |
+| lpf | estimate | 0.1418 | 0.15 | yes |
+| channel | with 15 % wiring | 0.3044 | 0.35 | yes |
+
+Devices the generators cannot draw: 0
+
+The per-block notes are doc/notes/block-area.md and doc/notes/lpf-area.md.
 
 ## Model
 
@@ -116,6 +133,16 @@ Two commands do the whole set-up on a fresh machine:
 
 `make test` runs the tests alone: the model's stages and figures, and each bench's own measurement lines on stand-in circuits with known answers.
 
-Sweeps too long for CI are make targets whose results are recorded in doc/crossings.md, doc/model-records.md and doc/clock.md: `make crossings` runs every row's bench at six crossings of process, supply, temperature and passives, `make ambient` runs the 5 µA ambient bench at the three corners and the crossings, `make model-records` runs the model's long records, and `make clock` runs the channel with the reference clock's duty cycle, edges and frequency moved (doc/clock.md).
+Sweeps too long for CI are make targets whose results are recorded in doc/, failures included. `JOBS=N` sets the cores they use.
+
+| command | record | what it runs |
+|---|---|---|
+| `make crossings` | doc/crossings.md | every row's bench at seven crossings of process, supply, temperature and passives |
+| `make ambient` | doc/crossings.md | the 5 µA ambient bench at the three corners and the crossings |
+| `make ground` | doc/ground.md | bounce between the photodiode's anode and vss, and between the channel's and the chip's grounds |
+| `make clock` | doc/clock.md | the DC output against clock duty cycle, edge time and frequency |
+| `make headroom` | doc/headroom.md | saturation margin of every tail, mirror and output device at ss_cold and at full scale on the highest-gain crossing |
+| `make model-records` | doc/model-records.md | the model's long records (`make curves` draws the datasheet's curves from them) |
+| `make area` | the Area table above | the area estimate |
 
 The PDK must be installed under `$PDK_ROOT` (sky130A), with ngspice and Magic on the path.
