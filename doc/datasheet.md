@@ -163,7 +163,7 @@ The drawn TIA core (81.6 µm by 225.1 µm) is shown below, rendered from the GDS
   substrate taps ring the photodiode and are tied to the channel's vss
 ```
 
-The photodiode's cathode is wired to `iin` with at most 1 pF of wire, and its anode is the p-substrate under it. That substrate must be held at the channel's own `vss` by a ring of substrate taps around the photodiode, tied to `vss` at the channel. Any voltage between the substrate under the photodiode and the channel's `vss` reaches `iin` through the photodiode's capacitance and is demodulated like signal. Its sensitivity at 20 kHz and 100 kHz is measured by the recorded ground run (`make ground`), which gives the bounce allowed for 1 nA of error.
+The photodiode's cathode is wired to `iin` with at most 1 pF of wire, and its anode is the p-substrate under it. That substrate must be held at the channel's own `vss` by a ring of substrate taps around the photodiode, tied to `vss` at the channel. Any voltage between the substrate under the photodiode and the channel's `vss` reaches `iin` through the photodiode's capacitance and is demodulated like signal. The recorded ground run (`make ground`, doc/ground.md) measures that sensitivity at the three corners: at most 3.19 nA of input current per mV peak at 20 kHz (ff_hot) and 0.90 nA per mV peak at 100 kHz (ss_cold). A bounce locked to the reference must therefore stay below 0.31 mV peak at 20 kHz and 1.1 mV peak at 100 kHz for 1 nA of error. Bounce between the channel's `vss` and the ground of the clock source and the ADC, with the anode on the channel's `vss`, matters far less: 20 mV peak at 100 kHz moves the output by at most 0.04 nA on average and 0.76 nA at the worst sampling instant.
 
 `vmid` needs at least 10 pF to `vss` and may carry up to 1 nF, placed at the pin and returned to the channel's `vss`. The ADC reads `out` against `vmid`, each through at most 10 pF of sampling capacitance, and samples `vmid` at most once per reference period. The 20 kHz reference clock drives both `clk` and the light source, so that `clk` is high while the light is on and within the clock requirements above. The channel needs no other component.
 
@@ -218,11 +218,11 @@ The bias core has a start-up circuit. After a supply ramp of 1 µs or 1 ms the b
 
 The demodulated carrier reaches the low-pass as a full-wave rectified 20 kHz signal, whose ripple at 40 kHz and above is attenuated by the second-order 500 Hz low-pass. The chopper of the demodulator inverter alternates the sign of the inverter's offset from one low half-period of `clk` to the next, which leaves a residue at 10 kHz that the same low-pass attenuates.
 
-The ripple was read from scratch transients of the channel bench's own netlists, as `signoff sim` wrote them, with the output recorded from 4 ms to 5 ms and its running mean over 100 µs removed. Without mismatch, 100 nA peak leaves 25, 49 and 50 µV peak to peak at tt, ss_cold and ff_hot, mostly at 40 kHz (9, 18 and 11 µV peak), and the dark output carries 11, 6 and 28 µV. The chopper residue needs mismatch to appear. In the dark runs of the first four mismatch samples of the `offset` bench at tt it reads 4 to 33 µV peak at 10 kHz, and 15 to 69 µV peak to peak in all. The worst of these is about 0.05 nA of input current, so `out` can be sampled at any instant of the reference period.
+An ADC reads `out` once per reference period at a fixed instant, so the ripple that counts is the difference between the output at that instant and its mean. The `fullscale` bench reads `out` against `vmid` at 16 instants across the reference period at 500 nA peak with a quiet supply, each averaged over the twenty periods from 3 ms to 4 ms, and the row sampled_fullscale gives the worst instant against the mean as input current (electrical characteristics above). Every instant of the period therefore reads the DC output within that figure, and `out` can be sampled anywhere in the period.
 
 ### Supply ripple
 
-A 20 mV supply ripple at 100 kHz or at the 20 kHz carrier, locked to the reference, moves the output by less than 1 nA of equivalent input current (rows supply_ripple and carrier_ripple).
+A 20 mV supply ripple at 100 kHz or at the 20 kHz carrier, locked to the reference, moves the output by less than 1 nA of equivalent input current (rows supply_ripple and carrier_ripple). At 100 kHz the same holds at every sampling instant (row sampled_ripple, the worst of the 16 instants of the `ripple` bench at the worse of two ripple phases), because the low-pass output stage is an nmos common source whose Miller capacitor refers the output to `vss`, so the output does not follow the supply above the loop's crossover.
 
 ## Bring-up
 
