@@ -13,6 +13,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.netlist import logical_lines  # noqa: E402
+
 CELLS = ROOT / "cells"
 BLOCKS = {"bias": 0.05, "bpf": 0.08, "demod": 0.01, "lpf": 0.15}
 CHANNEL_BUDGET = 0.35
@@ -37,17 +40,8 @@ def read_subcircuits(folder=CELLS):
     """Every subcircuit in the folder's .spice files: name -> (ports, device lines as word lists)."""
     found = {}
     for path in sorted(Path(folder).glob("*.spice")):
-        lines = []
-        for raw in path.read_text().splitlines():
-            line = raw.split(";")[0].strip()
-            if not line or line.startswith("*"):
-                continue
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
         name = None
-        for line in lines:
+        for line in logical_lines(path):
             words = line.split()
             key = words[0].lower()
             if key == ".subckt":
