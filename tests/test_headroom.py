@@ -9,6 +9,7 @@ import area  # noqa: E402
 import headroom  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "area_cells"
+FULL = "m_xbuf_xmt = 300\nm_xbuf_xm6 = 60\n"
 
 
 @pytest.fixture
@@ -34,6 +35,16 @@ def test_deck_reads_the_kit_device_inside_each_instance(cells):
     assert 'echo "m_xbuf_xm6 = $&margin"' in deck
 
 
+def judged(cells):
+    return [d for d in headroom.transistors(cells) if headroom.role(d[1], d[2]) in headroom.JUDGED]
+
+
+def tables(tmp_path, nominal, samples, full):
+    """Run folders of one nominal, several sample and one full-scale run, from their printed figures."""
+    return (runs(tmp_path, "nominal", [nominal]), runs(tmp_path, "samples", samples),
+            runs(tmp_path, "full", [full]))
+
+
 def write_log(folder, text):
     folder.mkdir(parents=True)
     (folder / "run.log").write_text(text)
@@ -46,7 +57,7 @@ def runs(tmp_path, name, blocks):
 
 
 def test_least_margin_over_samples_and_nominal_in_either_order(tmp_path, cells):
-    devices = [d for d in headroom.transistors(cells) if headroom.role(d[1], d[2]) in headroom.JUDGED]
+    devices = judged(cells)
     figures = "op_ok = 1\nm_xbuf_xmt = {tail}\nm_xbuf_xm6 = 400\n"
     nominal = runs(tmp_path, "nominal", [figures.format(tail=120)])
     samples = runs(tmp_path, "samples", [figures.format(tail=value) for value in (130, 95, 140, 150, 125)])
@@ -65,33 +76,25 @@ def test_least_margin_over_samples_and_nominal_in_either_order(tmp_path, cells):
 
 
 def test_missing_figure_fails(tmp_path, cells):
-    devices = [d for d in headroom.transistors(cells) if headroom.role(d[1], d[2]) in headroom.JUDGED]
+    devices = judged(cells)
     figures = "op_ok = 1\nm_xbuf_xmt = 120\n"
-    nominal = runs(tmp_path, "nominal", [figures])
-    samples = runs(tmp_path, "samples", [figures] * 5)
-    full = runs(tmp_path, "full", ["m_xbuf_xmt = 300\n"])
     with pytest.raises(headroom.HeadroomError, match="m_xbuf_xm6"):
-        headroom.write_table(devices, nominal, samples, full)
+        headroom.write_table(devices, *tables(tmp_path, figures, [figures] * 5, "m_xbuf_xmt = 300\n"))
 
 
 def test_operating_point_off_fails(tmp_path, cells):
-    devices = [d for d in headroom.transistors(cells) if headroom.role(d[1], d[2]) in headroom.JUDGED]
+    devices = judged(cells)
     figures = "op_ok = {state}\nm_xbuf_xmt = 120\nm_xbuf_xm6 = 400\n"
-    nominal = runs(tmp_path, "nominal", [figures.format(state=1)])
-    samples = runs(tmp_path, "samples", [figures.format(state=state) for state in (1, 1, 0, 1, 1)])
-    full = runs(tmp_path, "full", ["m_xbuf_xmt = 300\nm_xbuf_xm6 = 60\n"])
+    samples = [figures.format(state=state) for state in (1, 1, 0, 1, 1)]
     with pytest.raises(headroom.HeadroomError, match="operating point"):
-        headroom.write_table(devices, nominal, samples, full)
+        headroom.write_table(devices, *tables(tmp_path, figures.format(state=1), samples, FULL))
 
 
 def test_missing_sample_fails(tmp_path, cells):
-    devices = [d for d in headroom.transistors(cells) if headroom.role(d[1], d[2]) in headroom.JUDGED]
+    devices = judged(cells)
     figures = "op_ok = 1\nm_xbuf_xmt = 120\nm_xbuf_xm6 = 400\n"
-    nominal = runs(tmp_path, "nominal", [figures])
-    samples = runs(tmp_path, "samples", [figures] * 4)
-    full = runs(tmp_path, "full", ["m_xbuf_xmt = 300\nm_xbuf_xm6 = 60\n"])
     with pytest.raises(headroom.HeadroomError, match="runs missing"):
-        headroom.write_table(devices, nominal, samples, full)
+        headroom.write_table(devices, *tables(tmp_path, figures, [figures] * 4, FULL))
 
 
 def test_no_logs_fails(tmp_path):
