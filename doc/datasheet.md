@@ -186,9 +186,9 @@ The output follows cos(θ − φ), where θ is the delay of `clk` behind the lig
 
 ### Ambient light
 
-The band-pass removes the DC of ambient light, but the TIA must carry it. The stated ambient limit is 5 µA of DC photocurrent. The `ambient` bench adds 5 µA to a 100 nA signal and compares the output with a dark run of the same signal. At the three corners and the six crossings (`make ambient`, recorded in doc/crossings.md) the output moves by at most −0.22 %, the TIA input leaves its dark point by 1 mV only beyond 5.71 µA, and the TIA output keeps at least 321 mV from the supply at 5 µA. Above the limit the TIA saturates and the output no longer measures the signal.
+The band-pass removes the DC of ambient light, but the TIA must carry it. The stated ambient limit is 5 µA of DC photocurrent. The `ambient` bench adds 5 µA to a 100 nA signal and compares the output with a dark run of the same signal. At the three corners and the seven crossings (`make ambient`, recorded in doc/crossings.md) the output moves by at most −0.77 %, the TIA input leaves its dark point by 1 mV only beyond 5.34 µA, and the TIA output keeps at least 272 mV from the supply at 5 µA. The worst case is the crossing ss_hot_lowv_hipass (ss, 1.62 V, 125 °C, high passives), where RF is largest and the TIA has the least headroom, and its measured limit is 5.34 µA. Above the limit the TIA saturates and the output no longer measures the signal.
 
-Ambient light also brings the photodiode's shot noise. With 1 µA and 5 µA of ambient and 100 nA of signal, the 0.1 Hz to 10 Hz input noise reads 4.60 and 6.93 pA rms at tt, 4.88 and 7.28 pA rms at ss_cold and 5.86 and 8.62 pA rms at ff_hot, against 3.71, 3.98 and 4.84 pA rms in the dark (model bench, figures noise_1ua_pa, noise_5ua_pa and noise_pa). The curve of input noise against ambient light gives the levels between.
+Ambient light also brings the photodiode's shot noise. With 1 µA and 5 µA of ambient and 100 nA of signal, the 0.1 Hz to 10 Hz input noise reads 4.50 and 6.87 pA rms at tt, 4.79 and 7.23 pA rms at ss_cold and 5.88 and 8.73 pA rms at ff_hot (`make model-records`, doc/model-records.md). The curve of input noise against ambient light gives the levels between, and the dark figures are the row model_noise.
 
 ### vmid loading and sampling
 
