@@ -7,23 +7,23 @@ The deck is benches/clock.sp, and the datasheet's clock requirements are read fr
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| clock_duty_40 | at least -2.5, at most 2.5 % | -14.96 (missed) | -0.141 | -31.09 (missed) |
-| clock_duty_45 | at least -2.5, at most 2.5 % | -5.298 (missed) | 2.494 | -13.79 (missed) |
-| clock_duty_48 | at least -2.5, at most 2.5 % | -1.551 | 1.611 | -5 (missed) |
-| clock_duty_49 | at least -2.5, at most 2.5 % | -0.6779 | 0.905 | -2.405 |
-| clock_duty_51 | at least -2.5, at most 2.5 % | 0.4823 | -1.102 | 2.209 |
-| clock_duty_52 | at least -2.5, at most 2.5 % | 0.765 | -2.397 | 4.209 (missed) |
-| clock_duty_55 | at least -2.5, at most 2.5 % | 0.4103 | -7.382 (missed) | 8.915 (missed) |
-| clock_duty_60 | at least -2.5, at most 2.5 % | -4.11 (missed) | -18.94 (missed) | 12.08 (missed) |
-| clock_edge_100ns | at least -2.5, at most 2.5 % | 0.001481 | 0.01527 | -0.01349 |
-| clock_edge_1000ns | at least -2.5, at most 2.5 % | 0.00724 | 0.07757 | 0.02023 |
-| clock_frequency_18000 | at least -2.5, at most 2.5 % | 2.39 | -11.76 (missed) | 17.92 (missed) |
-| clock_frequency_19000 | at least -2.5, at most 2.5 % | 1.894 | -5.459 (missed) | 8.851 (missed) |
-| clock_frequency_19500 | at least -2.5, at most 2.5 % | 1.104 | -2.615 (missed) | 4.382 (missed) |
-| clock_frequency_19800 | at least -2.5, at most 2.5 % | 0.477 | -1.018 | 1.741 |
-| clock_frequency_20200 | at least -2.5, at most 2.5 % | -0.5197 | 0.977 | -1.72 |
-| clock_frequency_20500 | at least -2.5, at most 2.5 % | -1.377 | 2.371 | -4.262 (missed) |
-| clock_frequency_21000 | at least -2.5, at most 2.5 % | -2.992 (missed) | 4.486 (missed) | -8.391 (missed) |
-| clock_frequency_22000 | at least -2.5, at most 2.5 % | -6.778 (missed) | 7.903 (missed) | -16.2 (missed) |
+| clock_duty_40 | at least -2.5, at most 2.5 % | -15.29 (missed) | 0.2462 | -32.65 (missed) |
+| clock_duty_45 | at least -2.5, at most 2.5 % | -5.468 (missed) | 2.681 (missed) | -14.58 (missed) |
+| clock_duty_48 | at least -2.5, at most 2.5 % | -1.621 | 1.684 | -5.313 (missed) |
+| clock_duty_49 | at least -2.5, at most 2.5 % | -0.7116 | 0.9381 | -2.561 (missed) |
+| clock_duty_51 | at least -2.5, at most 2.5 % | 0.5151 | -1.139 | 2.361 |
+| clock_duty_52 | at least -2.5, at most 2.5 % | 0.8322 | -2.464 | 4.517 (missed) |
+| clock_duty_55 | at least -2.5, at most 2.5 % | 0.578 | -7.547 (missed) | 9.647 (missed) |
+| clock_duty_60 | at least -2.5, at most 2.5 % | -3.797 (missed) | -19.21 (missed) | 13.44 (missed) |
+| clock_edge_100ns | at least -2.5, at most 2.5 % | -0.02887 | -0.04469 | -0.03667 |
+| clock_edge_1000ns | at least -2.5, at most 2.5 % | -0.03628 | 0.02021 | -0.008782 |
+| clock_frequency_18000 | at least -2.5, at most 2.5 % | 2.825 (missed) | -12.01 (missed) | 19.18 (missed) |
+| clock_frequency_19000 | at least -2.5, at most 2.5 % | 2.121 | -5.602 (missed) | 9.39 (missed) |
+| clock_frequency_19500 | at least -2.5, at most 2.5 % | 1.218 | -2.696 (missed) | 4.626 (missed) |
+| clock_frequency_19800 | at least -2.5, at most 2.5 % | 0.5227 | -1.051 | 1.829 |
+| clock_frequency_20200 | at least -2.5, at most 2.5 % | -0.5645 | 1.009 | -1.808 |
+| clock_frequency_20500 | at least -2.5, at most 2.5 % | -1.49 | 2.442 | -4.481 (missed) |
+| clock_frequency_21000 | at least -2.5, at most 2.5 % | -3.213 (missed) | 4.642 (missed) | -8.784 (missed) |
+| clock_frequency_22000 | at least -2.5, at most 2.5 % | -7.201 (missed) | 8.229 (missed) | -16.87 (missed) |
 
-Missed or not run: clock_duty_40 at tt (-14.96); clock_duty_40 at ff_hot (-31.09); clock_duty_45 at tt (-5.298); clock_duty_45 at ff_hot (-13.79); clock_duty_48 at ff_hot (-5); clock_duty_52 at ff_hot (4.209); clock_duty_55 at ss_cold (-7.382); clock_duty_55 at ff_hot (8.915); clock_duty_60 at tt (-4.11); clock_duty_60 at ss_cold (-18.94); clock_duty_60 at ff_hot (12.08); clock_frequency_18000 at ss_cold (-11.76); clock_frequency_18000 at ff_hot (17.92); clock_frequency_19000 at ss_cold (-5.459); clock_frequency_19000 at ff_hot (8.851); clock_frequency_19500 at ss_cold (-2.615); clock_frequency_19500 at ff_hot (4.382); clock_frequency_20500 at ff_hot (-4.262); clock_frequency_21000 at tt (-2.992); clock_frequency_21000 at ss_cold (4.486); clock_frequency_21000 at ff_hot (-8.391); clock_frequency_22000 at tt (-6.778); clock_frequency_22000 at ss_cold (7.903); clock_frequency_22000 at ff_hot (-16.2).
+Missed or not run: clock_duty_40 at tt (-15.29); clock_duty_40 at ff_hot (-32.65); clock_duty_45 at tt (-5.468); clock_duty_45 at ss_cold (2.681); clock_duty_45 at ff_hot (-14.58); clock_duty_48 at ff_hot (-5.313); clock_duty_49 at ff_hot (-2.561); clock_duty_52 at ff_hot (4.517); clock_duty_55 at ss_cold (-7.547); clock_duty_55 at ff_hot (9.647); clock_duty_60 at tt (-3.797); clock_duty_60 at ss_cold (-19.21); clock_duty_60 at ff_hot (13.44); clock_frequency_18000 at tt (2.825); clock_frequency_18000 at ss_cold (-12.01); clock_frequency_18000 at ff_hot (19.18); clock_frequency_19000 at ss_cold (-5.602); clock_frequency_19000 at ff_hot (9.39); clock_frequency_19500 at ss_cold (-2.696); clock_frequency_19500 at ff_hot (4.626); clock_frequency_20500 at ff_hot (-4.481); clock_frequency_21000 at tt (-3.213); clock_frequency_21000 at ss_cold (4.642); clock_frequency_21000 at ff_hot (-8.784); clock_frequency_22000 at tt (-7.201); clock_frequency_22000 at ss_cold (8.229); clock_frequency_22000 at ff_hot (-16.87).

@@ -59,17 +59,17 @@ The specification's high-supply corner (ff_hot, 1.98 V) lies 30 mV above the kit
 
 ## Clock requirements
 
-`clk` sets the demodulator's switching instants and, divided by two, the chopper of its inverter, so its frequency, duty cycle and edges reach the output directly. The light must be modulated from the same clock. The requirements below keep the DC output for 100 nA within 2.5 % (0.21 dB) of its value with the nominal clock at tt, ss_cold and ff_hot. Each is read from the clock sweep (`make clock`, benches/clock.sp, recorded in doc/clock.md), which changes one property of the benches' nominal clock at a time (50 % duty, 10 ns edges, 20 kHz, driven through 1 kΩ) and compares the output. Each point's output is predicted by the low-pass from a 0.3 ms run, and the prediction is checked against a settled 4 ms run with the nominal clock (within 0.09 % at every corner).
+`clk` sets the demodulator's switching instants and, divided by two, the chopper of its inverter, so its frequency, duty cycle and edges reach the output directly. The light must be modulated from the same clock. The requirements below keep the DC output for 100 nA within 2.6 % (0.22 dB) of its value with the nominal clock at tt, ss_cold and ff_hot. Each is read from the clock sweep (`make clock`, benches/clock.sp, recorded in doc/clock.md), which changes one property of the benches' nominal clock at a time (50 % duty, 10 ns edges, 20 kHz, driven through 1 kΩ) and compares the output. Each point's output is predicted by the low-pass from a 0.3 ms run, and the prediction is checked against a settled 4 ms run with the nominal clock (within 0.36 % at every corner).
 
 | parameter | min | typ | max | output change at the limits, worst corner |
 |---|---|---|---|---|
-| frequency, light and clock together | 19.8 kHz | 20 kHz | 20.2 kHz | +1.74 % at 19.8 kHz and −1.72 % at 20.2 kHz (ff_hot) |
-| duty cycle, share of the period with `clk` high | 49 % | 50 % | 51 % | −2.40 % at 49 % and +2.21 % at 51 % (ff_hot) |
-| edge time, linear from 0 V to `vdd` |  | 10 ns | 1 µs | +0.08 % at 1 µs (ss_cold) |
+| frequency, light and clock together | 19.8 kHz | 20 kHz | 20.2 kHz | +1.83 % at 19.8 kHz and −1.81 % at 20.2 kHz (ff_hot) |
+| duty cycle, share of the period with `clk` high | 49 % | 50 % | 51 % | −2.56 % at 49 % and +2.36 % at 51 % (ff_hot) |
+| edge time, linear from 0 V to `vdd` |  | 10 ns | 1 µs | −0.04 % at 1 µs (tt) |
 | level | `vss` |  | `vdd` | CMOS, into one minimum inverter |
 | delay of the rising edge behind the light's rising mean crossing |  | 0 |  | see Clock alignment |
 
-Duty cycle and frequency act through the channel's phase lag at the carrier. The sweep holds the rising edge on the light, so a duty error moves the falling edge, and the output moves in proportion to the lag. At tt (10.5° of lag) a duty of 48 % and 52 % moves the output by −1.55 % and +0.77 %, and at ff_hot (36.4°) by −5.00 % and +4.21 %. A frequency error moves the band-pass's gain and phase at the carrier, by about 1.7 % per 200 Hz at ff_hot and 1.0 % per 200 Hz at ss_cold. Edges of up to 1 µs move the output by less than 0.08 % at every corner, so the clock needs no sharp edges. doc/clock.md also holds the wider points of the sweep (duty from 40 % to 60 %, frequency from 18 kHz to 22 kHz) with their misses. The phase and selectivity records of the model (doc/model-records.md) give the output against the delay of `clk` behind the light and against a light frequency that differs from the clock's.
+Duty cycle and frequency act through the channel's phase lag at the carrier. The sweep holds the rising edge on the light, so a duty error moves the falling edge, and the output moves in proportion to the lag. At tt (11.2° of lag in the model records) a duty of 48 % and 52 % moves the output by −1.62 % and +0.83 %, and at ff_hot (38.0°) by −5.31 % and +4.52 %. A frequency error moves the band-pass's gain and phase at the carrier, by about 1.8 % per 200 Hz at ff_hot and 1.0 % per 200 Hz at ss_cold. Edges of up to 1 µs move the output by less than 0.05 % at every corner, so the clock needs no sharp edges. doc/clock.md also holds the wider points of the sweep (duty from 40 % to 60 %, frequency from 18 kHz to 22 kHz) with their misses. The phase and selectivity records of the model (doc/model-records.md) give the output against the delay of `clk` behind the light and against a light frequency that differs from the clock's.
 
 ## Electrical characteristics
 
