@@ -1,7 +1,7 @@
 CONFIG := signoff/fourel.toml
 CORE_CONFIG := signoff/tia_core.toml
 SWEEPS := sweeps/crossings.toml
-CROSSINGS := ss_cold_hipass,ss_hot_lowv_hipass,ff_hot_lowv_lopass,tt_cold_lowv_maxgain,tt_hot_highv_lopass,tt_cold,tt_hot
+CROSSINGS := ss_cold_hipass,ss_hot_lowv_hipass,ff_hot_lowv_lopass,tt_cold_lowv_maxgain,tt_hot_highv_lopass,ff_cold_highv_hipass,ff_cold_highv,tt_cold_highv,tt_cold,tt_hot
 CROSSING_BENCHES := tia_ac tia_noise tia_loop tia_dev loops channel fullscale ripple ripple_carrier startup vmid_settle vmid_kick model
 
 GROUND_SWEEPS := sweeps/ground.toml

@@ -39,8 +39,9 @@ set onv = $&on_ok
 alterparam held=1
 alterparam tramp=1n
 reset
-tran 10n 41u uic
-let err = abs((v(vdd) - v(ibt))/1k - $irefv)/$irefv
+tran 2n 41u 0 2n uic
+let iref_run = (v(vdd) - v(ibt))/1k
+let err = abs(iref_run - $irefv)/$irefv
 let final = 1
 let tlast = 1
 meas tran final find err at=40u
@@ -50,6 +51,15 @@ if final lt 0.02
   let settle = tlast*1e6
 end
 set heldv = $&settle
+
+* start-up node and bias current over the last 5 us of the held run
+* steps of 2 ns resolve a ring of the start-up loop up to about 50 MHz
+let st_peak = 10
+let iref_pp = 1
+meas tran st_peak max v(xb.xcore.st) from=36u to=41u
+meas tran iref_pp pp iref_run from=36u to=41u
+set stv = $&st_peak
+set ppv = $&iref_pp
 
 * 1 us ramp
 alterparam held=0
@@ -95,10 +105,14 @@ if $onv = 0
   let settle = 1e6
 end
 let iref_ua = $irefv*1e6
+let st_mv = $stv*1e3
+let ripple_pct = $ppv/$irefv*100
 echo "settle_us = $&settle"
 echo "settle_held_us = $heldv"
 echo "settle_fast_us = $fastv"
 echo "settle_slow_us = $slowv"
 echo "iref_ua = $&iref_ua"
+echo "st_mv = $&st_mv"
+echo "ripple_pct = $&ripple_pct"
 .endc
 .end

@@ -20,7 +20,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 EXTRACTED = re.compile(r"^\* (\w+), extracted", re.M)
 SAMPLED = re.compile(r"^(\S+) of (\d+) samples$")
-EACH_SAMPLE = re.compile(r"^(\w+) sample \d+$")
+POINT = re.compile(r"^(\w+)((?: \w+=\S+)*)(?: sample (\d+))?$")
 BLOCK = re.compile(r"(<!-- begin ([a-z-]+) -->\n)(.*?)(<!-- end \2 -->)", re.S)
 
 
@@ -62,6 +62,7 @@ def load_rows(config):
             "min": spec.get("min"), "max": spec.get("max"), "unit": spec.get("unit", ""),
             "corners": spec.get("corners"), "stretch": spec.get("stretch", False),
             "samples": spec.get("samples"), "statistic": spec.get("statistic"), "locked": locked,
+            "at": spec.get("at", {}),
         })
     return rows
 
@@ -223,7 +224,27 @@ def limit_text(row):
         text += f" at 3σ, {row['samples']} samples"
     if row["corners"]:
         text += " at " + ", ".join(row["corners"])
+    if row["at"]:
+        text += " at " + " with ".join(at_text(name, values) for name, values in row["at"].items())
+    if row["samples"] and row["statistic"] is None:
+        text += f", each of {row['samples']} samples"
     return text
+
+
+def at_text(name, values):
+    unit = {"temp": " °C", "vdd": " V"}.get(name)
+    values = values if isinstance(values, list) else [values]
+    if unit is None:
+        return " and ".join(f"{name} = {text_of(float(value))}" for value in values)
+    return " and ".join(f"{text_of(float(value))}{unit}" for value in values)
+
+
+def at_points(row):
+    """Number of points that a row's `at` table gives at each corner."""
+    count = 1
+    for values in row["at"].values():
+        count *= len(values) if isinstance(values, list) else 1
+    return count
 
 
 def unit_text(row):
@@ -235,23 +256,29 @@ def within(value, row):
 
 
 def corner_values(run, row):
-    """Values at each corner, and the ends of a sampled row's spread with their sample count."""
+    """Values at each corner (a list for a row with `at` points), and the ends of a sampled row's
+    spread with their sample count."""
     plain = {}
     spread = {}
     netlists = set()
     for where, value, netlist in run.values.get(row["name"], []):
-        corner, _, statistic = where.partition(",")
-        sample = EACH_SAMPLE.match(corner)
+        point, _, statistic = where.partition(",")
+        match = POINT.match(point.strip())
+        if not match or match.group(1) not in CORNERS:
+            raise TableError(f"{run.label}: row {row['name']} has a value at an unknown corner {where!r}")
+        corner, at, sample = match.group(1), match.group(2).strip(), match.group(3)
+        if bool(at) != bool(row["at"]):
+            raise TableError(f"{run.label}: row {row['name']} has a value at an unexpected point {where!r}")
+        netlists.add(netlist)
         if sample:
             # a row whose every sample must hold lists each sample under its corner
-            netlists.add(netlist)
-            spread.setdefault((sample.group(1), "each", row["samples"]), []).append(value)
+            spread.setdefault((corner, "each", row["samples"]), []).append(value)
             continue
-        if corner not in CORNERS:
-            raise TableError(f"{run.label}: row {row['name']} has a value at an unknown corner {where!r}")
-        netlists.add(netlist)
         if not statistic:
-            plain[corner] = value
+            if row["at"]:
+                plain.setdefault(corner, []).append(value)
+            else:
+                plain[corner] = value
             continue
         match = SAMPLED.match(statistic.strip())
         if not match:
@@ -287,13 +314,14 @@ def electrical_row(run, row, pending, config_name):
         raise TableError(f"{run.label}: row {row['name']} has no value and is not pending")
 
     if row["samples"] and row["statistic"] is None:
-        each = [values for (corner, statistic, count), values in sampled.items()
-                if corner in bound and statistic == "each"]
-        if len(each) != 1 or len(each[0]) != row["samples"]:
+        each = {corner: values for (corner, statistic, count), values in sampled.items()
+                if corner in bound and statistic == "each"}
+        expected = row["samples"] * at_points(row)
+        if set(each) != set(bound) or any(len(values) != expected for values in each.values()):
             raise TableError(f"{run.label}: row {row['name']} lacks its {row['samples']} samples")
-        judged = each[0]
+        judged = [value for corner in bound for value in each[corner]]
         low, high = min(judged), max(judged)
-        typical = sum(judged) / len(judged)
+        typical = sum(each["tt"]) / len(each["tt"]) if "tt" in each else None
     elif row["samples"]:
         if row["statistic"] != "3sigma":
             raise TableError(f"row {row['name']}: statistic {row['statistic']!r} is not tabulated")
@@ -304,6 +332,14 @@ def electrical_row(run, row, pending, config_name):
         low, high = sorted(ends[0])
         typical = (low + high) / 2
         judged = [low, high]
+    elif row["at"]:
+        # the points of `at` stand in for the corner's own, so no single point is typical
+        short = [corner for corner in bound if len(plain.get(corner, [])) != at_points(row)]
+        if short:
+            raise TableError(f"{run.label}: row {row['name']} lacks points at {', '.join(short)}")
+        judged = [value for corner in bound for value in plain[corner]]
+        typical = None
+        low, high = min(judged), max(judged)
     else:
         missing = [corner for corner in bound if corner not in plain]
         if missing:

@@ -49,7 +49,11 @@ def limit_text(low, high):
 
 def table(values, limits, corners):
     names = list(dict.fromkeys(name for name, *_ in values))
-    found = {(name, where): (value, netlist) for name, where, value, netlist in values}
+    found = {}
+    for name, where, value, netlist in values:
+        # a row with `at` points has values "CORNER temp=... vdd=..." in place of the corner's own
+        corner, _, point = where.partition(" ")
+        found.setdefault((name, corner), []).append((value, bool(point)))
     lines = ["| row | limit | " + " | ".join(corners) + " |",
              "|---|---|" + "---|" * len(corners)]
     misses = []
@@ -63,13 +67,23 @@ def table(values, limits, corners):
                 cells.append("not run")
                 misses.append((name, corner, None))
                 continue
-            value, netlist = found[(name, corner)]
-            text = f"{value:.4g}"
+            points = found[(name, corner)]
+            if len(points) == 1 and not points[0][1]:
+                value = points[0][0]
+                text = f"{value:.4g}"
+                outside = [value] if missed(value, low, high) else []
+            else:
+                spread = sorted(value for value, _ in points)
+                text = f"{spread[0]:.4g} to {spread[-1]:.4g} ({len(spread)} points)"
+                outside = [value for value in spread if missed(value, low, high)]
+                # the worst point is the one farthest beyond a limit
+                outside.sort(key=lambda value: max(low - value if low is not None else 0,
+                                                   value - high if high is not None else 0), reverse=True)
             if bound is not None and corner not in bound:
                 text += " (not bound here)"
-            elif missed(value, low, high):
+            elif outside:
                 text += " (missed)"
-                misses.append((name, corner, value))
+                misses.append((name, corner, outside[0]))
             cells.append(text)
         lines.append(f"| {name} | {limit_text(low, high)} {unit} | " + " | ".join(cells) + " |")
     return lines, misses

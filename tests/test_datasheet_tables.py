@@ -33,7 +33,8 @@ def electrical(folder, pending=CASE / "pending", signoff=True):
 
 def test_rows_of_both_files_with_their_spread_and_result():
     rows = electrical(CASE / "run")
-    assert list(rows) == ["gain", "current", "agreement", "offset", "margin", "reserve", "ripple"]
+    assert list(rows) == ["gain", "current", "agreement", "offset", "margin", "reserve", "ripple",
+                          "release", "release_mismatch"]
     assert rows["gain"] == ["gain", "specification", "98 to 102", "dBΩ", "amp", "schematic, extracted TIA core",
                             "98.5", "100", "101.5", "pass"]
     assert rows["current"][6:] == ["", "300", "", "pass"]
@@ -46,6 +47,41 @@ def test_rows_of_both_files_with_their_spread_and_result():
     assert rows["reserve"][2] == "±1"
     assert rows["reserve"][6:] == ["−1.5", "0.1", "0.3", "missed (stretch)"]
     assert rows["ripple"][6:] == ["0.3", "0.35", "0.4", "pass"]
+
+
+def test_rows_at_points_of_supply_and_temperature():
+    rows = electrical(CASE / "run")
+    assert rows["release"][2] == "≤ 100 at −40 °C and 125 °C with 1.62 V and 1.98 V"
+    # no point of the row is the typical corner's own
+    assert rows["release"][6:] == ["2", "", "9", "pass"]
+    assert rows["release_mismatch"][2] == "≤ 100 at tt, ff_hot at −40 °C with 1.98 V, each of 2 samples"
+    assert rows["release_mismatch"][6:] == ["4", "5", "8", "pass"]
+
+
+def test_row_short_of_a_point_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    values = folder / "spec" / "values.csv"
+    kept = [line for line in values.read_text().splitlines() if not line.startswith("release,ff_hot temp=125 vdd=1.62")]
+    values.write_text("\n".join(kept) + "\n")
+    with pytest.raises(tables.TableError, match="lacks points at ff_hot"):
+        electrical(folder)
+
+
+def test_sampled_row_short_of_a_corner_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    values = folder / "spec" / "values.csv"
+    kept = [line for line in values.read_text().splitlines() if not line.startswith("release_mismatch,ff_hot")]
+    values.write_text("\n".join(kept) + "\n")
+    with pytest.raises(tables.TableError, match="lacks its 2 samples"):
+        electrical(folder)
+
+
+def test_point_on_a_row_without_points_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text() + "gain,tt temp=-40,99.0,dBohm,schematic\n")
+    with pytest.raises(tables.TableError, match="unexpected point"):
+        electrical(folder)
 
 
 def test_sampled_row_missing_a_sample_fails(tmp_path):
@@ -79,7 +115,7 @@ def test_rows_of_a_second_configuration_carry_its_name():
     pending = tables.load_pending(CASE / "pending") | {"core:spec:agreement", "core:spec:margin"}
     lines = tables.electrical_table([(run, config, "demo"), (run, config, "core")], pending)
     assert lines[2].startswith("| gain | ")
-    assert lines[2 + 7].startswith("| core: gain | ")
+    assert lines[2 + 9].startswith("| core: gain | ")
 
 
 def test_run_without_report_judges_values_itself(tmp_path):

@@ -54,3 +54,25 @@ def test_row_bound_at_other_corners_is_not_a_miss():
     lines, misses = record_sweep.table(values, LIMITS, ["tt", "hot"])
     assert misses == [("current", "tt", 510.0)]
     assert "520 (not bound here)" in lines[2]
+
+
+def test_points_of_a_corner_give_their_spread_and_worst_miss():
+    limits = {"release": (None, 100.0, "mV", None), "swing": (-1.0, 1.0, "%", None)}
+    for order in (1, -1):
+        values = [("release", "a temp=-40 vdd=1.98", 600.0, "schematic"),
+                  ("release", "a temp=125 vdd=1.62", 5.0, "schematic"),
+                  ("release", "a temp=-40 vdd=1.62", 200.0, "schematic"),
+                  ("swing", "a temp=-40", -3.0, "schematic"),
+                  ("swing", "a temp=125", 2.0, "schematic")][::order]
+        lines, misses = record_sweep.table(values, limits, ["a"])
+        assert "5 to 600 (3 points) (missed)" in "\n".join(lines)
+        assert ("release", "a", 600.0) in misses
+        assert ("swing", "a", -3.0) in misses
+
+
+def test_points_within_limits_are_not_missed():
+    values = [("release", "a temp=-40 vdd=1.98", 6.0, "schematic"),
+              ("release", "a temp=125 vdd=1.62", 3.0, "schematic")]
+    lines, misses = record_sweep.table(values, {"release": (None, 100.0, "mV", None)}, ["a", "b"])
+    assert "3 to 6 (2 points) |" in lines[2]
+    assert misses == [("release", "b", None)]

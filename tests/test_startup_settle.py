@@ -108,3 +108,37 @@ def test_missing_vector_in_a_later_run_fails(tmp_path):
     assert figures["settle_held_us"] < 5
     assert figures["settle_fast_us"] == FAIL
     assert figures["settle_us"] == FAIL
+
+
+def test_started_core_reads_its_start_node(tmp_path):
+    figures = startup(tmp_path, st_on="35m")
+    assert figures["st_mv"] == pytest.approx(35, abs=0.1)
+    assert figures["ripple_pct"] < 1e-3
+
+
+def test_core_that_never_starts_keeps_its_start_node_high(tmp_path):
+    figures = startup(tmp_path, startup=0)
+    assert figures["st_mv"] == pytest.approx(1800, rel=1e-3)
+
+
+def test_ring_reads_peak_to_peak(tmp_path):
+    # 5 % peak at 13 MHz is 10 % peak to peak of the started current
+    figures = startup(tmp_path, ring=0.05)
+    assert figures["ripple_pct"] == pytest.approx(10, rel=0.02)
+    figures = startup(tmp_path, ring=0.02, fring="4meg")
+    assert figures["ripple_pct"] == pytest.approx(4, rel=0.02)
+
+
+def test_ring_before_the_window_is_not_read(tmp_path):
+    early = startup(tmp_path, ring=0.05, ringstop="30u")
+    assert early["ripple_pct"] < 1e-3
+    late = startup(tmp_path, ring=0.05, ringstop="38u")
+    assert late["ripple_pct"] == pytest.approx(10, rel=0.02)
+
+
+def test_missing_start_node_fails(tmp_path):
+    drop = lambda text: text.replace("bst st vss", "bst stx vss")
+    figures, result = run_bench(DECK, STANDIN, tmp_path, edit=drop)
+    # the measure fails and st_mv keeps its failing start value of 10 V
+    assert "no such vector" in result.stdout + result.stderr
+    assert figures["st_mv"] == 10000

@@ -42,7 +42,7 @@ Every channel figure below comes from one run of `make check` (`signoff run sign
 | model_noise, 0.1 to 10 Hz at the input (own row) | ≤ 5 pA rms | model | model | 3.71 | 3.98 | 4.84 |
 | dynamic_reserve (stretch) | ≤ 1 % | model | model | 0.02 | 0.00 | 1.17 (missed) |
 
-The drawn TIA core passes DRC and LVS with zero errors (tia_core.area_um2 = 18374), and its planted layout fault fails LVS. The circuit faults (start-up device open, band-pass R1 at half value on the transistors and on the model, demodulator inputs swapped, low-pass Miller capacitor at a quarter of its value) each fail their row. The channel's verdict and the core's are both SIGNOFF PASS, with the two stretch rows dynamic_reserve and reserve_transistors missed at ff_hot, where the band-pass clips on the interferer (doc/notes/reserve-clipping.md). signoff's table names every row of the channel's configuration "schematic", although each run's netlist holds the extracted core wherever tia_core is instantiated. The rows marked extracted above were read from those netlists, and the rows marked model come from the channel model, whose block runs use the same netlists.
+The drawn TIA core passes DRC and LVS with zero errors (tia_core.area_um2 = 18374), and its planted layout fault fails LVS. The circuit faults (start-up device open, start-up pull-up wired in parallel, band-pass R1 at half value on the transistors and on the model, demodulator inputs swapped, low-pass Miller capacitor at a quarter of its value) each fail their row. The channel's verdict and the core's are both SIGNOFF PASS, with the two stretch rows dynamic_reserve and reserve_transistors missed at ff_hot, where the band-pass clips on the interferer (doc/notes/reserve-clipping.md). signoff's table names every row of the channel's configuration "schematic", although each run's netlist holds the extracted core wherever tia_core is instantiated. The rows marked extracted above were read from those netlists, and the rows marked model come from the channel model, whose block runs use the same netlists.
 
 Rows not built, and rows missed at some corner, stand in `signoff/pending` with their best figure.
 

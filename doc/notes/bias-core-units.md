@@ -7,7 +7,7 @@ The currents below are read from the dark operating point of the channel with 10
 | sink | units | feeds | tt, uA (ratio) | ss_cold, uA (ratio) | ff_hot, uA (ratio) | before, tt / ss_cold / ff_hot, uA |
 |---|---|---|---|---|---|---|
 | diode | 3 | | 1.569 | 1.482 | 1.743 | 1.59 / 1.47 / 1.78 |
-| ibt | 18 | TIA core | 9.76 (6.22) | 8.97 (6.05) | 11.05 (6.34) | 9.46 / 8.90 / 10.32 |
+| ibt | 18 | TIA core | 9.76 (6.22) | 8.96 (6.05) | 11.04 (6.34) | 9.46 / 8.90 / 10.32 |
 | ibr | 5 | vmid buffer | 2.71 (1.73) | 2.49 (1.68) | 3.07 (1.76) | 2.71 / 2.48 / 3.03 |
 | ibb | 9 | band-pass | 4.85 (3.09) | 4.46 (3.01) | 5.49 (3.15) | 4.66 / 4.35 / 5.11 |
 | ibd | 5 | demodulator | 2.71 (1.73) | 2.49 (1.68) | 3.07 (1.76) | 2.71 / 2.48 / 3.03 |
