@@ -8,9 +8,9 @@ The rows judge each record's worst figure against the limit of the row it stands
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| records_linearity | at most 2 % | 0.002414 | 5.551e-14 | 0.009415 |
+| records_linearity | at most 2 % | 0.002414 | 4.441e-14 | 0.009415 |
 | records_reserve | at most 1 % | 122.2 (missed) | 123.7 (missed) | 140.6 (missed) |
-| records_transistor_linearity | at most 2 % | 0.01973 | 0.02868 | 0.01968 |
+| records_transistor_linearity | at most 2 % | 0.01973 | 0.02868 | 0.01772 |
 
 Missed or not run: records_reserve at tt (122.2); records_reserve at ss_cold (123.7); records_reserve at ff_hot (140.6).
 
@@ -34,30 +34,30 @@ Missed or not run: records_reserve at tt (122.2); records_reserve at ss_cold (12
 |---|---|---|---|
 | 1 | +0.000 | +0.000 | +0.000 |
 | 10 | +0.000 | +0.000 | +0.000 |
-| 100 | -0.000 | +0.000 | +0.000 |
-| 200 | +0.000 | +0.000 | +0.000 |
-| 300 | +0.000 | +0.000 | +0.000 |
-| 400 | -0.000 | +0.000 | -0.001 |
+| 100 | +0.000 | +0.000 | +0.000 |
+| 200 | +0.000 | -0.000 | +0.000 |
+| 300 | +0.000 | -0.000 | +0.000 |
+| 400 | +0.000 | +0.000 | -0.001 |
 | 500 | -0.002 | -0.000 | -0.009 |
 
 ## Linearity on transistors: departure from the 100 nA gain, %, dark output taken away (model/linearity.sp, outputs predicted by the low-pass from 0.3 ms runs)
 
 | input, nA peak | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 10 | +0.001 | -0.029 | +0.003 |
+| 10 | +0.001 | -0.029 | +0.002 |
 | 20 | -0.004 | -0.024 | +0.003 |
-| 50 | -0.002 | -0.012 | -0.004 |
+| 50 | -0.002 | -0.012 | -0.001 |
 | 100 | +0.000 | +0.000 | +0.000 |
-| 200 | +0.000 | +0.011 | -0.003 |
-| 300 | -0.002 | +0.014 | -0.003 |
-| 400 | -0.009 | +0.011 | -0.015 |
-| 500 | -0.020 | -0.014 | -0.020 |
+| 200 | +0.001 | +0.011 | -0.003 |
+| 300 | -0.002 | +0.013 | -0.002 |
+| 400 | -0.009 | +0.011 | -0.011 |
+| 500 | -0.020 | -0.014 | -0.018 |
 
 ## Selectivity: output move for 100 nA peak at the light frequency, mV (clock at 20 kHz)
 
 | light, Hz | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 10 | 0.0009865 | 0.002225 | 0.0004352 |
+| 10 | 0.0009865 | 0.002225 | 0.0004353 |
 | 100 | 0.002414 | 0.003534 | 0.002241 |
 | 1000 | 0.01247 | 0.01364 | 0.01256 |
 | 2000 | 0.0246 | 0.02529 | 0.02427 |
@@ -92,17 +92,17 @@ Missed or not run: records_reserve at tt (122.2); records_reserve at ss_cold (12
 |---|---|---|---|
 | 50 | -0.017 | -0.000 | -0.144 |
 | 100 | -0.017 | -0.000 | -0.144 |
-| 200 | -0.017 | -0.000 | -0.144 |
+| 200 | -0.017 | -0.000 | -0.143 |
 | 500 | -0.017 | -0.000 | -0.144 |
 | 1000 | -0.019 | -0.000 | -0.148 |
 | 2000 | -0.022 | -0.000 | -1.355 (missed) |
 | 3000 | -0.538 | -0.002 | -58.431 (missed) |
-| 5000 | -73.407 (missed) | -3.026 (missed) | -111.560 (missed) |
-| 7000 | -95.578 (missed) | -60.604 (missed) | -127.853 (missed) |
-| 10000 | -115.307 (missed) | -107.495 (missed) | -134.832 (missed) |
-| 14000 | -122.160 (missed) | -116.474 (missed) | -140.569 (missed) |
-| 30000 | -112.758 (missed) | -123.673 (missed) | -111.400 (missed) |
-| 50000 | -90.958 (missed) | -110.145 (missed) | -82.307 (missed) |
+| 5000 | -73.407 (missed) | -3.026 (missed) | -111.561 (missed) |
+| 7000 | -95.578 (missed) | -60.604 (missed) | -127.854 (missed) |
+| 10000 | -115.307 (missed) | -107.495 (missed) | -134.833 (missed) |
+| 14000 | -122.160 (missed) | -116.474 (missed) | -140.570 (missed) |
+| 30000 | -112.758 (missed) | -123.673 (missed) | -111.401 (missed) |
+| 50000 | -90.958 (missed) | -110.145 (missed) | -82.308 (missed) |
 | 100000 | -13.766 (missed) | -24.208 (missed) | -36.273 (missed) |
 | 200000 | -0.011 | -0.007 | -0.102 |
 
