@@ -290,7 +290,7 @@ The channel plan was reviewed before design by readers who had only the specific
    * - B4
      - A 10 % ambient margin at the hot crossing needs about 17 mV more TIA output headroom, which only a redrawn core can give.
      - serious
-     - No margin is demanded beyond the stated 5 uA in this revision. The datasheet names the worst ambient crossing and its measured limit.
+     - No margin is demanded beyond the stated 5 uA in this revision. The datasheet states that ff, 1.62 V, 125 °C with high passives falls short of 5 uA.
      - ``make ambient`` (doc/crossings.md)
    * - B5
      - A ground row with the anode on the channel's vss cannot see bounce between the substrate under the photodiode and the channel's vss.
@@ -302,3 +302,8 @@ The channel plan was reviewed before design by readers who had only the specific
      - serious
      - Pull-up of four series pfets, sink of four units.
      - ``startup`` (rows startup_release, bias_ripple); fault ``startup_pullup_parallel``
+   * - G3
+     - The README's and datasheet's tables came from an earlier revision's run (305 µA, 66.8° where this revision reads about 327 µA, 80.3°).
+     - serious
+     - Every table generated from one ``make check``; ambient shortfall, sinusoidal gain and static ``out`` load stated.
+     - ``scripts/datasheet_tables.py``; ``make test``

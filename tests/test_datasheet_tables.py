@@ -58,20 +58,22 @@ def test_rows_at_points_of_supply_and_temperature():
     assert rows["release_mismatch"][6:] == ["4", "5", "8", "pass"]
 
 
-def test_row_short_of_a_point_fails(tmp_path):
+def drop_values(tmp_path, prefix):
     folder = copy_run(tmp_path)
     values = folder / "spec" / "values.csv"
-    kept = [line for line in values.read_text().splitlines() if not line.startswith("release,ff_hot temp=125 vdd=1.62")]
+    kept = [line for line in values.read_text().splitlines() if not line.startswith(prefix)]
     values.write_text("\n".join(kept) + "\n")
+    return folder
+
+
+def test_row_short_of_a_point_fails(tmp_path):
+    folder = drop_values(tmp_path, "release,ff_hot temp=125 vdd=1.62")
     with pytest.raises(tables.TableError, match="lacks points at ff_hot"):
         electrical(folder)
 
 
 def test_sampled_row_short_of_a_corner_fails(tmp_path):
-    folder = copy_run(tmp_path)
-    values = folder / "spec" / "values.csv"
-    kept = [line for line in values.read_text().splitlines() if not line.startswith("release_mismatch,ff_hot")]
-    values.write_text("\n".join(kept) + "\n")
+    folder = drop_values(tmp_path, "release_mismatch,ff_hot")
     with pytest.raises(tables.TableError, match="lacks its 2 samples"):
         electrical(folder)
 
@@ -279,3 +281,30 @@ def test_garbled_model_summary_fails(tmp_path):
         (tmp_path / corner / "summary.json").write_text(json.dumps({"phase_lag_deg": "thirty"}))
     with pytest.raises(tables.TableError, match="phase_lag_deg"):
         tables.read_model(tmp_path, ["phase_lag_deg"])
+
+
+def test_results_give_each_corner_its_figure_or_spread():
+    run = tables.Run([CASE / "run"], "example run")
+    lines = tables.results_table([(run, str(CASE / "config.toml"), "demo")], tables.load_pending(CASE / "pending"))
+    assert lines[0] == "| row | from | limit | unit | bench | netlist | tt | ss_cold | ff_hot | result |"
+    rows = {line.split(" | ")[0].lstrip("| "): line.strip("| ").split(" | ") for line in lines[2:]}
+    assert rows["gain"][6:] == ["100", "98.5", "101.5", "pass"]
+    assert rows["current"][6:] == ["300", "", "", "pass"]
+    assert rows["offset (stretch)"][6:] == ["−1.5 to 2.5", "", "", "met (stretch)"]
+    assert rows["margin"][6:] == ["60", "44 (missed)", "70", "open"]
+    assert rows["reserve (stretch)"][6:] == ["0.1", "0.3", "−1.5 (missed)", "missed (stretch)"]
+    assert rows["ripple"][6:] == ["0.3 to 0.4", "", "", "pass"]
+    assert rows["release"][6:] == ["3 to 6", "2 to 9", "5 to 8", "pass"]
+    assert rows["release_mismatch"][6:] == ["4 to 6", "", "5 to 8", "pass"]
+    assert rows["agreement"][6:] == ["", "", "", "open, not built"]
+
+
+def test_results_spread_is_the_same_whatever_the_order_of_the_values(tmp_path):
+    folder = copy_run(tmp_path)
+    values = folder / "spec" / "values.csv"
+    header, *lines = values.read_text().splitlines()
+    values.write_text("\n".join([header, *reversed(lines)]) + "\n")
+    pending = tables.load_pending(CASE / "pending")
+    config = [(tables.Run([CASE / "run"], "a"), str(CASE / "config.toml"), "demo")]
+    reversed_config = [(tables.Run([folder], "b"), str(CASE / "config.toml"), "demo")]
+    assert tables.results_table(config, pending) == tables.results_table(reversed_config, pending)

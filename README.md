@@ -1,6 +1,6 @@
 # Fourel
 
-Fourel is an optical lock-in receiver channel for SKY130 with 1.8 V devices. It recovers a photodiode current modulated at 20 kHz by synchronous detection. A transimpedance amplifier converts the current to a voltage, a band-pass filter removes ambient light and out-of-band interference, a switching demodulator driven by the reference clock folds the carrier down to DC, and a low-pass output stage averages the result. A photocurrent of 100 nA peak in phase with the reference gives 127.3 mV above the mid-rail reference `vmid`, and full scale is 500 nA peak. Every circuit is hand-written SPICE on the kit's devices.
+Fourel is an optical lock-in receiver channel for SKY130 with 1.8 V devices. It recovers a photodiode current modulated at 20 kHz by synchronous detection. A transimpedance amplifier converts the current to a voltage, a band-pass filter removes ambient light and out-of-band interference, a switching demodulator driven by the reference clock folds the carrier down to DC, and a low-pass output stage averages the result. A photocurrent modulated sinusoidally with 100 nA peak about a mean of 100 nA, in phase with the reference, gives 127.3 mV above the mid-rail reference `vmid`, and full scale is 500 nA peak. Light switched fully on and off at the carrier gives a larger output for the same peak, outside the typical row dc_output_typical, because its fundamental is 4/π times that peak. Every circuit is hand-written SPICE on the kit's devices.
 
 ```
  iin ──►[ TIA  ]──vt──►[ BPF   ]──vb──►[ demodulator      ]──vd──►[ LPF  ]──► out
@@ -11,8 +11,9 @@ Fourel is an optical lock-in receiver channel for SKY130 with 1.8 V devices. It 
 
 ## Results
 
-Every channel figure below comes from one run of `make check` (`signoff run signoff/fourel.toml` and `signoff run signoff/tia_core.toml`) on a clean clone, with the circuits, benches and model of this revision, and each row names the bench that made it. Rows marked extracted were simulated on the drawn TIA core's capacitance extraction with every other block as its schematic, the rest on the schematics with the wiring estimate below. An empty cell is a corner that the row does not bind. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, low passives) and ff_hot (ff, 1.98 V, 125 °C, high passives). The same rows at seven crossings of these ranges, and the ambient-light runs, are in doc/crossings.md.
+Every channel figure below comes from one run of `make check` (`signoff run signoff/fourel.toml` and `signoff run signoff/tia_core.toml`) on a clean clone, with the circuits, benches and model of this revision, and each row names the bench that made it. Rows marked extracted were simulated on the drawn TIA core's capacitance extraction with every other block as its schematic, the rest on the schematics with the wiring estimate below. An empty cell is a corner that the row does not bind. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, low passives) and ff_hot (ff, 1.98 V, 125 °C, high passives). The same rows at ten crossings of these ranges, and the ambient-light runs, are in doc/crossings.md.
 
+<!-- begin results -->
 | row | limit | bench | netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | transimpedance | 98 to 102 dBΩ | tia_ac | extracted | 99.98 | 98.31 | 101.64 |
@@ -41,6 +42,7 @@ Every channel figure below comes from one run of `make check` (`signoff run sign
 | model_dc_output (own row) | ±1 dB at tt | model | model | +0.37 |  |  |
 | model_noise, 0.1 to 10 Hz at the input (own row) | ≤ 5 pA rms | model | model | 3.71 | 3.98 | 4.84 |
 | dynamic_reserve (stretch) | ≤ 1 % | model | model | 0.02 | 0.00 | 1.17 (missed) |
+<!-- end results -->
 
 The drawn TIA core passes DRC and LVS with zero errors (tia_core.area_um2 = 18374), and its planted layout fault fails LVS. The circuit faults (start-up device open, start-up pull-up wired in parallel, band-pass R1 at half value on the transistors and on the model, demodulator inputs swapped, low-pass Miller capacitor at a quarter of its value) each fail their row. The channel's verdict and the core's are both SIGNOFF PASS, with the two stretch rows dynamic_reserve and reserve_transistors missed at ff_hot, where the band-pass clips on the interferer (doc/notes/reserve-clipping.md). signoff's table names every row of the channel's configuration "schematic", although each run's netlist holds the extracted core wherever tia_core is instantiated. The rows marked extracted above were read from those netlists, and the rows marked model come from the channel model, whose block runs use the same netlists.
 
@@ -91,6 +93,7 @@ Every parameter comes from the block runs (model/blocks.sp and model/swing.sp) t
 
 ## Key parameters
 
+<!-- begin key-parameters -->
 | parameter | min | typ (tt) | max | run |
 |---|---|---|---|---|
 | supply | 1.62 V | 1.8 V | 1.98 V | specification's corners |
@@ -101,6 +104,7 @@ Every parameter comes from the block runs (model/blocks.sp and model/swing.sp) t
 | input noise, 0.1 to 10 Hz | 3.71 pA rms | 3.71 pA rms | 4.84 pA rms | model (.noise estimate) |
 | supply current | 281 µA | 305 µA | 344 µA | channel, extracted TIA core |
 | area of the drawn TIA core |  | 18374 µm² |  | tia_core sign-off |
+<!-- end key-parameters -->
 
 The figures come from the same `make check` run as the results above, and from the model's records (`make model-records`) for the noise. doc/datasheet.md gives every key parameter with its run, the electrical characteristics row by row, the typical performance curves and the application notes (clock alignment, ambient light, `vmid` loading, start-up and bring-up).
 
@@ -108,9 +112,9 @@ The figures come from the same `make check` run as the results above, and from t
 
 | pin | direction | level and load |
 |---|---|---|
-| iin | input | photodiode cathode, anode on vss, held at `vmid` by the TIA. Up to 20 pF of photodiode and 1 pF of wire, ambient photocurrent up to 5 µA |
+| iin | input | photodiode cathode, anode on vss, held at `vmid` by the TIA. Up to 20 pF of photodiode and 1 pF of wire, ambient photocurrent up to 5 µA. The gain holds for a sinusoidal modulation, and light switched on and off gives a larger output, outside the typical row |
 | clk | input | reference clock, 0 to vdd at 20 kHz, high while the modulated light is on. The benches drive it through 1 kΩ with 10 ns edges |
-| out | output | vmid + 1.273 mV per nA of peak photocurrent in phase with clk, read against vmid, up to 10 pF of ADC sampling load |
+| out | output | vmid + 1.273 mV per nA of peak photocurrent in phase with clk, read against vmid, a static capacitance of up to 10 pF (an ADC that resets its sampling capacitor needs a buffer, see the datasheet's Output ripple note) |
 | vmid | output | 0.46 vdd, any capacitance from 10 pF to 1 nF, sampled by the ADC with up to 10 pF once per reference period |
 | vdd, vss | supply | 1.62 V to 1.98 V, −40 °C to 125 °C |
 
@@ -137,7 +141,7 @@ Sweeps too long for CI are make targets whose results are recorded in doc/, fail
 
 | command | record | what it runs |
 |---|---|---|
-| `make crossings` | doc/crossings.md | every row's bench at seven crossings of process, supply, temperature and passives |
+| `make crossings` | doc/crossings.md | every row's bench at ten crossings of process, supply, temperature and passives |
 | `make ambient` | doc/crossings.md | the 5 µA ambient bench at the three corners and the crossings |
 | `make ground` | doc/ground.md | bounce between the photodiode's anode and vss, and between the channel's and the chip's grounds |
 | `make clock` | doc/clock.md | the DC output against clock duty cycle, edge time and frequency |

@@ -2,7 +2,7 @@
 
 Fourel is an optical lock-in receiver channel for SKY130 with 1.8 V devices. It measures the amplitude of a photodiode current that is modulated at 20 kHz, in phase with a reference clock, and rejects ambient light and interference away from the carrier. The result is a DC voltage on `out`, read against the mid-rail reference `vmid`.
 
-The photocurrent enters a transimpedance amplifier (TIA) with 100 kΩ of res_high_po feedback and 4 pF of MIM capacitance, whose input and output sit at `vmid`. An AC-coupled multiple-feedback band-pass centred near 18 kHz (Q 0.81, centre gain 10.8) removes the DC of ambient light and amplifies the carrier by about 10. The demodulator passes the band-pass output while `clk` is high and its inverse, made by a unity-gain inverter, while `clk` is low, through two transmission gates. The inverter is chopper-stabilised at half the reference frequency. A multiple-feedback low-pass with a gain of −2 and a 500 Hz corner averages the rectified carrier. A constant-gm bias block supplies every op-amp and sets `vmid` at 0.46 of the supply through a filtered divider and a buffer. The nominal output is 2·(2/π)·10·100 kΩ times the peak photocurrent, that is 1.273 mV per nA of peak photocurrent, or 127.3 mV for 100 nA and 636.6 mV at the full scale of 500 nA.
+The photocurrent enters a transimpedance amplifier (TIA) with 100 kΩ of res_high_po feedback and 4 pF of MIM capacitance, whose input and output sit at `vmid`. An AC-coupled multiple-feedback band-pass centred near 18 kHz (Q 0.81, centre gain 10.8) removes the DC of ambient light and amplifies the carrier by about 10. The demodulator passes the band-pass output while `clk` is high and its inverse, made by a unity-gain inverter, while `clk` is low, through two transmission gates. The inverter is chopper-stabilised at half the reference frequency. A multiple-feedback low-pass with a gain of −2 and a 500 Hz corner averages the rectified carrier. A constant-gm bias block supplies every op-amp and sets `vmid` at 0.46 of the supply through a filtered divider and a buffer. For a sinusoidally modulated photocurrent the nominal output is 2·(2/π)·10·100 kΩ times its peak, that is 1.273 mV per nA of peak photocurrent, or 127.3 mV for 100 nA and 636.6 mV at the full scale of 500 nA. Light switched fully on and off at the carrier, the usual LED drive, gives a larger output for the same peak, outside the typical row dc_output_typical, because its fundamental is 4/π times that peak.
 
 Figures below come from three corners: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, low passives) and ff_hot (ff, 1.98 V, 125 °C, high passives). Only the TIA core is drawn. Channel figures are simulated on the schematics of every other block with estimated wiring, and with the capacitance extraction of the drawn TIA core in place of its schematic. Every noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 
@@ -36,9 +36,9 @@ The channel is the subcircuit `fourel` in cells/fourel.spice, with ports `iin cl
 
 | pin | direction | level | load or source |
 |---|---|---|---|
-| iin | input | held at `vmid` by the TIA | photodiode cathode, with its anode on `vss`. Up to 20 pF of photodiode plus 1 pF of wire to the pad. Signal up to 500 nA peak at 20 kHz, ambient DC up to 5 µA |
+| iin | input | held at `vmid` by the TIA | photodiode cathode, with its anode on `vss`. Up to 20 pF of photodiode plus 1 pF of wire to the pad. Signal up to 500 nA peak at 20 kHz, ambient DC up to 5 µA. The gain holds for a sinusoidal modulation, and light switched on and off gives a larger output, outside the typical row |
 | clk | input | CMOS, 0 V to `vdd`, 20 kHz, 50 % duty, within the clock requirements below | high while the light is on. The benches drive it through 1 kΩ with 10 ns edges. It drives one minimum inverter (nfet 0.84/0.15 µm, pfet 1.68/0.15 µm) |
-| out | output | `vmid` + 1.273 mV per nA of in-phase peak photocurrent | read against `vmid`, up to 10 pF of ADC sampling capacitance |
+| out | output | `vmid` + 1.273 mV per nA of in-phase peak photocurrent | read against `vmid`, a static capacitance of up to 10 pF (see Output ripple for a sampling ADC) |
 | vmid | output | 0.46 `vdd` | any capacitance from 10 pF to 1 nF to `vss`, and an ADC sampling it with up to 10 pF once per reference period |
 | vdd | supply | 1.62 V to 1.98 V | supply current in the key parameters |
 | vss | ground | 0 V | substrate and photodiode anode |
@@ -150,7 +150,7 @@ The drawn TIA core (81.6 µm by 225.1 µm) is shown below, rendered from the GDS
                                vdd, 1.62 V to 1.98 V
                                         │
                     ┌───────────────────┴───────────────────┐
-      ┌─────────────┤ iin                               out ├──────► ADC input, ≤ 10 pF
+      ┌─────────────┤ iin                               out ├──────► ADC input, static ≤ 10 pF
       │ cathode     │                                       │
      ─┴─            │                fourel            vmid ├──┬───► ADC reference, ≤ 10 pF
      ▲▲▲ photodiode │                                       │  │
@@ -165,7 +165,7 @@ The drawn TIA core (81.6 µm by 225.1 µm) is shown below, rendered from the GDS
 
 The photodiode's cathode is wired to `iin` with at most 1 pF of wire, and its anode is the p-substrate under it. That substrate must be held at the channel's own `vss` by a ring of substrate taps around the photodiode, tied to `vss` at the channel. Any voltage between the substrate under the photodiode and the channel's `vss` reaches `iin` through the photodiode's capacitance and is demodulated like signal. The recorded ground run (`make ground`, doc/ground.md) measures that sensitivity at the three corners: at most 3.19 nA of input current per mV peak at 20 kHz (ff_hot) and 0.90 nA per mV peak at 100 kHz (ss_cold). A bounce locked to the reference must therefore stay below 0.31 mV peak at 20 kHz and 1.1 mV peak at 100 kHz for 1 nA of error. Bounce between the channel's `vss` and the ground of the clock source and the ADC, with the anode on the channel's `vss`, matters far less: 20 mV peak at 100 kHz moves the output by at most 0.04 nA on average and 0.76 nA at the worst sampling instant.
 
-`vmid` needs at least 10 pF to `vss` and may carry up to 1 nF, placed at the pin and returned to the channel's `vss`. The ADC reads `out` against `vmid`, each through at most 10 pF of sampling capacitance, and samples `vmid` at most once per reference period. The 20 kHz reference clock drives both `clk` and the light source, so that `clk` is high while the light is on and within the clock requirements above. The channel needs no other component.
+`vmid` needs at least 10 pF to `vss` and may carry up to 1 nF, placed at the pin and returned to the channel's `vss`. The ADC reads `out` against `vmid`. `out` may carry a static capacitance of up to 10 pF, and an ADC that resets its sampling capacitor between samples must read it through a buffer (see Output ripple). `vmid` may be sampled through at most 10 pF once per reference period. The 20 kHz reference clock drives both `clk` and the light source, so that `clk` is high while the light is on and within the clock requirements above. The channel needs no other component.
 
 ## Application notes
 
@@ -186,7 +186,7 @@ The output follows cos(θ − φ), where θ is the delay of `clk` behind the lig
 
 ### Ambient light
 
-The band-pass removes the DC of ambient light, but the TIA must carry it. The stated ambient limit is 5 µA of DC photocurrent. The `ambient` bench adds 5 µA to a 100 nA signal and compares the output with a dark run of the same signal. At the three corners and the seven crossings (`make ambient`, recorded in doc/crossings.md) the output moves by at most −0.77 %, the TIA input leaves its dark point by 1 mV only beyond 5.34 µA, and the TIA output keeps at least 272 mV from the supply at 5 µA. The worst case is the crossing ss_hot_lowv_hipass (ss, 1.62 V, 125 °C, high passives), where RF is largest and the TIA has the least headroom, and its measured limit is 5.34 µA. Above the limit the TIA saturates and the output no longer measures the signal.
+The band-pass removes the DC of ambient light, but the TIA must carry it. The stated ambient limit is 5 µA of DC photocurrent. The `ambient` bench adds 5 µA to a 100 nA signal and compares the output with a dark run of the same signal. At the three corners and the ten crossings (`make ambient`, recorded in doc/crossings.md) the output moves by at most −0.77 %, the TIA input leaves its dark point by 1 mV only beyond 5.34 µA, and the TIA output keeps at least 272 mV from the supply at 5 µA. The channel fails the 5 µA limit at ff, 1.62 V, 125 °C with high passives, where the TIA input leaves its dark point by 1 mV below 5 µA, and 5 µA moves the output by more than the −0.77 % above. Above its limit the TIA saturates and the output no longer measures the signal.
 
 Ambient light also brings the photodiode's shot noise. With 1 µA and 5 µA of ambient and 100 nA of signal, the 0.1 Hz to 10 Hz input noise reads 4.50 and 6.87 pA rms at tt, 4.79 and 7.23 pA rms at ss_cold and 5.88 and 8.73 pA rms at ff_hot (`make model-records`, doc/model-records.md). The curve of input noise against ambient light gives the levels between, and the dark figures are the row model_noise.
 
@@ -218,7 +218,9 @@ The bias core has a start-up circuit, which turns off once the core runs. After 
 
 The demodulated carrier reaches the low-pass as a full-wave rectified 20 kHz signal, whose ripple at 40 kHz and above is attenuated by the second-order 500 Hz low-pass. The chopper of the demodulator inverter alternates the sign of the inverter's offset from one low half-period of `clk` to the next, which leaves a residue at 10 kHz that the same low-pass attenuates.
 
-An ADC reads `out` once per reference period at a fixed instant, so the ripple that counts is the difference between the output at that instant and its mean. The `fullscale` bench reads `out` against `vmid` at 16 instants across the reference period at 500 nA peak with a quiet supply, each averaged over the twenty periods from 3 ms to 4 ms, and the row sampled_fullscale gives the worst instant against the mean as input current (electrical characteristics above). Every instant of the period therefore reads the DC output within that figure, and `out` can be sampled anywhere in the period.
+An ADC reads `out` once per reference period at a fixed instant, so the ripple that counts is the difference between the output at that instant and its mean. The `fullscale` bench reads `out` against `vmid` at 16 instants across the reference period at 500 nA peak with a quiet supply, each averaged over the twenty periods from 3 ms to 4 ms, and the row sampled_fullscale gives the worst instant against the mean as input current (electrical characteristics above). With that static load, every instant of the period reads the DC output within that figure, and `out` can be sampled anywhere in the period.
+
+An ADC whose sampling capacitor is reset between samples and connected to `out` for about 1 µs once per period, as the `vmid_kick` bench samples `vmid`, reads `out` high, outside the typical row dc_output_typical. Such an ADC needs a buffer on `out`, or an acquisition long enough for `out` to settle.
 
 ### Supply ripple
 
