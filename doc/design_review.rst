@@ -297,13 +297,13 @@ The channel plan was reviewed before design by readers who had only the specific
      - serious
      - No CI row. A recorded run measures the anode sensitivity at 20 kHz and 100 kHz and the error from chip-ground bounce with the anode local, and the datasheet states the allowed bounce and the taps.
      - ``make ground`` (doc/ground.md)
-   * - H1
-     - At ff, 1.98 V, −40 °C the start-up pull-up outran its sink: xmst stayed on and the bias core oscillated near 13 MHz.
-     - serious
-     - Pull-up of four series pfets, sink of four units.
-     - ``startup`` (rows startup_release, bias_ripple); fault ``startup_pullup_parallel``
    * - G3
      - The README's and datasheet's tables came from an earlier revision's run (305 µA, 66.8° where this revision reads about 327 µA, 80.3°).
      - serious
      - Every table generated from one ``make check``; ambient shortfall, sinusoidal gain and static ``out`` load stated.
      - ``scripts/datasheet_tables.py``; ``make test``
+   * - H1
+     - At ff, 1.98 V, −40 °C the start-up pull-up outran its sink: xmst stayed on and the bias core oscillated near 13 MHz.
+     - serious
+     - Pull-up of four series pfets, sink of four units.
+     - ``startup`` (rows startup_release, bias_ripple); fault ``startup_pullup_parallel``

@@ -4,15 +4,15 @@
 
 A loop whose low-frequency phase lies near 180 degrees has feedback of the wrong sign, but at exactly 180 degrees the shift can land on either side and read a margin near 270 degrees. The include therefore fails any loop whose first point is more than 90 degrees from zero. The channel's loops start within 25 degrees of zero at every corner.
 
-Every loop of the channel crosses 0 dB once at tt, ss_cold and ff_hot, so the figures did not move. `tia_loop` reads 67.3 and 63.0 degrees at tt and ss_cold (extracted core), and `loops` reads these margins (schematic).
+Every loop of the channel crosses 0 dB once at tt, ss_cold and ff_hot. In the `make check` run of this revision `tia_loop` reads 67.7, 63.2 and 71.5 degrees at tt, ss_cold and ff_hot (extracted core), and `loops` reads these margins (extracted core, other blocks schematic).
 
 | loop | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| band-pass | 66.8 | 75.0 | 60.3 |
-| demodulator inverter | 94.9 | 87.5 | 98.8 |
-| low-pass | 65.4 | 65.3 | 66.9 |
-| vmid, worst of 10 pF to 1 nF | 63.9 | 60.9 | 69.2 |
-| vmid pin, 1 nF | 69.0 | 66.3 | 71.3 |
+| band-pass | 80.3 | 88.8 | 73.7 |
+| demodulator inverter | 105.2 | 82.9 | 114.4 |
+| low-pass | 64.0 | 56.5 | 70.4 |
+| vmid, worst of 10 pF to 1 nF | 57.9 | 54.6 | 63.1 |
+| vmid pin, 1 nF | 74.8 | 72.4 | 76.7 |
 
 The read interpolates linearly between the sweep's points. At 50 points a decade it misses the steep phase of a Q of 10 resonance by 1.6 degrees (tests/test_loop_margin.py), which is far below the channel's own margins but sets the tolerance of that test.
 
