@@ -38,7 +38,7 @@ The inverter resistors are 0.69 um strips of 422.9 um (200 kOhm). Their body cap
 
 ## Rows after the resize
 
-Each figure is one `signoff sim signoff/fourel.toml BENCH --corner NAME --samples 0` run on the resized cells (`--samples 30` for `offset`), with the drawn TIA core extracted and every other block schematic, except `startup` and `vmid_settle`, which hold no TIA core. The figures before are those of the sign-off run given in the README.
+Each figure is one `signoff sim signoff/fourel.toml BENCH --corner NAME --samples 0` run on the resized cells (`--samples 30` for `offset`), with the drawn TIA core extracted and every other block schematic, except `startup` and `vmid_settle`, which hold no TIA core. The figures before are those of the sign-off run of the cells before resizing.
 
 | row | bench | tt | ss_cold | ff_hot | before, tt / ss_cold / ff_hot |
 |---|---|---|---|---|---|
