@@ -26,7 +26,7 @@ xrs ns vss vss sky130_fd_pr__res_high_po w=2.85 l=348
 
 * start-up
 * weak pull-up keeps st high until vbn rises, then mst is off
-* four 10 um devices in series, since a single long pfet falls in a model bin
+* 10 um devices in series, since a single 20 um pfet falls in a model bin
 * that fails the parameter check at ss
 * the sink is four units of 2/1 against the pull-up's 0.42/40, so that st stays below 10 mV
 * once the core runs, even at -40 C and 1.98 V where the pull-up is strongest
